@@ -1,0 +1,83 @@
+* fe_buffer: pseudo-differential drain-bootstrapped source-follower buffer of ullage-track.
+* Per half (p shown, n mirrored): the pin's 50 ohm termination to the centre tap vcm; a level shifter
+* (level_shift) that feeds the follower M4, its drain bootstrap M5 and the hv outer cascode M6 from the
+* pin; the pull side split into the mirror sink M3a and the small cross-coupled M3b (architecture,
+* "what bulk changes", item 1); R_VDD from 3.3 V. The technique is that of the reference design
+* (a 3-GS/s RF track-and-hold with body biasing in 22-nm SOI, section III): the follower's drain is
+* bootstrapped by two levels of cascoded followers fed through level shifters. Here the bulks sit at
+* ground, the headroom comes from 3.3 V and the outer cascode is sg13_hv.
+* The CMFB output ctl sets the level-shifter current through an nMOS transconductor and an hv pMOS
+* mirror on 3.3 V (design review R3). ibias: 100 uA into the diode MB0, whose gate is the ibias net.
+.subckt fe_buffer inp inn outp outn vcm ctl ibias vdd33 vdd12 vss
+
+* ---- termination and the common-mode reference (architecture item 4)
+* 2 x 50 ohm rppd: w = 10 um, 0.19 square plus the heads.
+XRTP inp vcm vss rppd w=10u l=1.6u
+XRTN inn vcm vss rppd w=10u l=1.6u
+* vcm decoupling: 6 pF MIM (1.5 fF/um2), the top-plate switches draw their charge from it.
+XCVCM vcm vss cap_cmim w=63u l=63u
+* Weak divider from 1.2 V (2 x 160 kohm rhigh, 3.7 uA) holds vcm at 0.6 V for an AC-coupled source.
+XRV1 vdd12 vcm vss rhigh w=0.5u l=50u
+XRV2 vcm vss vss rhigh w=0.5u l=50u
+
+* ---- bias: ibias (100 uA) into the unit diode; every nMOS mirror is made of L = 0.5 um units of 4 um.
+XMB0 ibias ibias vss vss sg13_lv_nmos w=4u l=0.5u
+* Filtered copy of the bias for the pull sinks: 20 kohm and 2 pF put a 4 MHz pole on the diode's noise.
+XRBF ibias nbf vss rppd w=0.5u l=38u
+XCBF nbf vss cap_cmim w=36u l=36u
+
+* ---- CMFB actuator: ctl -> degenerated nMOS transconductor -> hv cascode -> hv pMOS diode.
+* At ctl = 0.75 V the branch carries 50 uA: VGS about 0.45 V, 6 kohm degeneration (0.3 V).
+* Degeneration bounds the current at ctl = 1.26 V to about 130 uA, and makes dI/dctl = 1/7 kohm.
+XMT tx ctl ts vss sg13_lv_nmos w=8u l=1u
+XRT ts vss vss rppd w=1u l=19u
+* hv cascode, gate at gc (0.49 x vdd33, about 1.6 V): holds the lv transconductor's drain near 0.8 V
+* (saturated, and below its 1.6 V junction rating) while the diode sits at 2 V.
+XMTC pd gc tx vss sg13_hv_nmos w=20u l=0.45u
+* hv pMOS diode: unit of the level shifters' sources (level_shift XMS is 6 units: 300 uA at 50 uA here).
+XMPD pd pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
+* One more unit feeds the return-sink diode; the hv diode MND2 stacked on it keeps this pMOS's VSD <= 2.2 V.
+XMPR nd2 pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
+XMND2 nd2 nd2 nd vss sg13_hv_nmos w=4u l=0.45u
+* Return-sink diode: unit of the level shifters' sinks (level_shift XMK is 6 units).
+XMND nd nd vss vss sg13_lv_nmos w=4u l=1u
+
+* ---- level shifters, one a half
+XLSP inp g4p g5p g6p pd nd vdd33 vss level_shift
+XLSN inn g4n g5n g6n pd nd vdd33 vss level_shift
+
+* ---- p half
+* M4 follower: 200 um / 0.13 um, about 5 mA at VGS 0.65 V; gm + gmb about 55 mS (R_out about 18 ohm).
+XM4P outp g4p d4p vss sg13_lv_nmos w=200u l=0.13u ng=20
+* (ports d g s b: M4's drain is d4p, its source is the output)
+XM5P d4p g5p d5p vss sg13_lv_nmos w=200u l=0.13u ng=20
+* M5 drain bootstrap: same size as M4, so VGS5 tracks VGS4 and VDS4 stays at about 0.25 V.
+XM6P d6p g6p d5p vss sg13_hv_nmos w=240u l=0.45u ng=24
+* M6 hv outer cascode: 240 um keeps VGS6 near 1.3 V at ss_cold (Vth about 1.1 V with VSB 1.3 V).
+XRDP vdd33 d6p vss rppd w=10u l=2.2u
+* R_VDD = 60 ohm: drops 0.3 V, so M6's VDS stays <= 2.6 V at ff_hot.
+* M3a mirror sink: 50 units of 4 um / 0.5 um, 5 mA, Vdsat about 0.25 V at tt, so it stays saturated
+* down to out = 0.35 V. L = 0.5 um: its output conductance (1.2 mS) is the largest term after gmb4.
+* The cross-coupled M3b of the plan is not fitted: it cost 16-22 dB of HD3 (design note m3b-removed).
+XM3AP outp nbf vss vss sg13_lv_nmos w=200u l=0.5u ng=50
+
+* ---- n half (mirror of the p half)
+XM4N outn g4n d4n vss sg13_lv_nmos w=200u l=0.13u ng=20
+XM5N d4n g5n d5n vss sg13_lv_nmos w=200u l=0.13u ng=20
+XM6N d6n g6n d5n vss sg13_hv_nmos w=240u l=0.45u ng=24
+XRDN vdd33 d6n vss rppd w=10u l=2.2u
+XM3AN outn nbf vss vss sg13_lv_nmos w=200u l=0.5u ng=50
+
+* ---- M6 floor (design review R9): with no bias, no current flows in the stack and M6 would carry
+* all of vdd33. An hv follower from a 2.4 V divider holds each g6 above about 1.6 V, and a 2 Mohm
+* bleeder lets M6 conduct about 1 uA, so its source sits near 0.9 V (VDS6 <= 2.6 V at ff_hot).
+* In operation g6 >= 1.9 V, so the followers stay off.
+* Divider (4 uA, rhigh 3.24 kohm/um at 0.5 um): gfl = 0.73 x vdd33, gc = 0.49 x vdd33.
+XRF1 vdd33 gfl vss rhigh w=0.5u l=69u
+XRF2 gfl gc vss rhigh w=0.5u l=81u
+XRF3 gc vss vss rhigh w=0.5u l=123u
+XMFP vdd33 gfl g6p vss sg13_hv_nmos w=1u l=1u
+XMFN vdd33 gfl g6n vss sg13_hv_nmos w=1u l=1u
+XRBP d5p vss vss rhigh w=0.5u l=700u
+XRBN d5n vss vss rhigh w=0.5u l=700u
+.ends fe_buffer

@@ -1,0 +1,231 @@
+"""Held samples of the chain benches, and the figures made from them.
+
+A lane's held value for one clock cycle is its top-plate difference, v(top_p) - v(top_n), read
+100 ps before that lane's phi2 falls (architecture, blocks and ports). Lane A's phi2 is
+v(xdut.phia2), lane B's v(xdut.phib2); a fall is a crossing of vdd/2 going down.
+
+The bench's deck (run.sp in the run folder) says what it did through its .params:
+    tclk   clock period (s);  tskip  no sample is taken before this time (s)
+    nsamp  samples a lane;    fin, amp  the tone (Hz) and its peak amplitude per pin (V)
+and writes chain.raw (or, for kick, the raw files its control section names).
+
+Every figure anchors itself to an absolute quantity (design review R7): the held fundamental of
+each lane must lie within ANCHOR_DB of the pin amplitude times the expected gain, each lane must
+give its samples, and the raw file must reach the deck's stop time. A failed anchor exits non-zero,
+which voids the run.
+
+    python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3
+    python3 -m measure.held bw       f3db_GHz from the held amplitudes of the deck's tones (params tone_f<i>, tone_a)
+    python3 -m measure.held offset   lane_mV = mean held A - mean held B (zero input)
+    python3 -m measure.held kick     kick_mV: the largest change of a held lane when the other lane switches
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import spectrum
+from measure.raw import RawError, load
+from measure.ratings import RatingsError, read_deck, value
+
+READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
+EXPECTED_GAIN = 0.80          # held differential over pin differential: buffer 0.84 x Cs/(Cs + Ctop) 0.95
+ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
+BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
+LANES = {"a": ("topa_p", "topa_n", "xdut.phia2"), "b": ("topb_p", "topb_n", "xdut.phib2")}
+
+
+class HeldError(Exception):
+    """The bench's run can't give its figure: a failed anchor, a short raw file, a missing parameter."""
+
+
+def params(folder):
+    """The deck's top-level .params as numbers (those that evaluate), and its stop time."""
+    deck = read_deck(Path(folder) / "run.sp")
+    numbers = {}
+    for name, text in deck.params.items():
+        try:
+            numbers[name] = value(text, deck.params)
+        except RatingsError:
+            pass
+    return numbers
+
+
+def need(numbers, *names):
+    missing = [name for name in names if name not in numbers]
+    if missing:
+        raise HeldError(f"the deck sets no .param {', '.join(missing)}")
+    return [numbers[name] for name in names]
+
+
+def falls(time, wave, level):
+    """Times where wave crosses level going down, by linear interpolation."""
+    above = wave > level
+    index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], wave[index], wave[index + 1]
+    return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
+
+
+def held(raw, lane, tskip, nsamp, vdd):
+    """nsamp held values of a lane (V, differential), read 100 ps before each phi2 fall after tskip."""
+    top_p, top_n, phi2 = LANES[lane]
+    time = raw.time
+    edges = falls(time, raw[phi2], vdd / 2)
+    edges = edges[edges - READ_BEFORE_FALL > tskip]
+    if len(edges) < nsamp:
+        raise HeldError(f"lane {lane.upper()}: {len(edges)} phi2 falls after {tskip * 1e9:g} ns, not {nsamp}: the lane is not switching")
+    reads = edges[:nsamp] - READ_BEFORE_FALL
+    return reads, np.interp(reads, time, raw[top_p] - raw[top_n])
+
+
+def _chain(folder, name="chain.raw"):
+    numbers = params(folder)
+    stop = _stop(folder)
+    try:
+        raw = load(Path(folder) / name, stop=stop)
+    except RawError as error:
+        raise HeldError(str(error)) from None
+    return numbers, raw
+
+
+def _stop(folder):
+    from measure.ratings import deck_times
+    return deck_times(Path(folder) / "run.sp")[0]
+
+
+def sfdr(folder, lanes="ab"):
+    numbers, raw = _chain(folder)
+    tclk, tskip, nsamp, fin, amp, vdd = need(numbers, "tclk", "tskip", "nsamp", "fin", "amp", "vdd")
+    k = int(round(fin * tclk * nsamp))
+    if abs(k - fin * tclk * nsamp) > 1e-6 * k or np.gcd(k, int(nsamp)) != 1:
+        raise HeldError(f"fin = {fin:g} Hz is not coherent: {fin * tclk * nsamp:g} cycles in {nsamp:g} samples")
+    figures, worst = {}, None
+    for lane in lanes:
+        _, values = held(raw, lane, tskip, int(nsamp), vdd)
+        result = spectrum.sfdr(values, k=spectrum.alias_bin(1, k, int(nsamp)))
+        gain = result.amplitude / (2 * amp)
+        level = 20 * np.log10(gain / EXPECTED_GAIN)
+        figures |= {f"sfdr_{lane}_dBc": result.sfdr_dBc, f"gain_{lane}": gain,
+                    f"hd2_{lane}_dBc": result.harmonics_dBc.get(2, np.nan), f"hd3_{lane}_dBc": result.harmonics_dBc.get(3, np.nan)}
+        if abs(level) > ANCHOR_DB:
+            raise HeldError(f"lane {lane.upper()}: held fundamental {result.amplitude * 1e3:.2f} mV is {level:+.2f} dB from "
+                            f"the expected {EXPECTED_GAIN:g} x {2 * amp * 1e3:.1f} mV (anchor +/-{ANCHOR_DB:g} dB)")
+        worst = result.sfdr_dBc if worst is None else min(worst, result.sfdr_dBc)
+    figures["sfdr_dBc"] = worst
+    return figures
+
+
+def bandwidth(folder):
+    """-3 dB frequency of the held response, from the deck's tones tone_f0 (the lowest) .. tone_f<n>."""
+    numbers, raw = _chain(folder)
+    tclk, tskip, nsamp, tone_a, vdd = need(numbers, "tclk", "tskip", "nsamp", "tone_a", "vdd")
+    n = int(nsamp)
+    tones = sorted(numbers[name] for name in numbers if name.startswith("tone_f"))
+    if len(tones) < 3:
+        raise HeldError("the deck names fewer than three tones (params tone_f0 ..)")
+    bins = []
+    for f in tones:
+        cycles = f * tclk * n
+        if abs(cycles - round(cycles)) > 1e-6 * cycles:
+            raise HeldError(f"tone {f:g} Hz is not coherent in {n} samples")
+        bins.append(spectrum.alias_bin(1, int(round(cycles)), n))
+    if len(set(bins)) != len(bins) or 0 in bins:
+        raise HeldError(f"the tones' aliases share bins or land on DC: {bins}")
+    figures = {}
+    for lane in "ab":
+        _, values = held(raw, lane, tskip, n, vdd)
+        x = np.fft.rfft(values - values.mean())
+        gains = np.array([2 * abs(x[b]) / n / (2 * tone_a) for b in bins])
+        low = 20 * np.log10(gains[0] / EXPECTED_GAIN)
+        if abs(low) > BW_ANCHOR_DB:
+            raise HeldError(f"lane {lane.upper()}: the low tone's held gain {gains[0]:.3f} is {low:+.2f} dB from the "
+                            f"expected {EXPECTED_GAIN:g} (anchor +/-{BW_ANCHOR_DB:g} dB)")
+        rel = 20 * np.log10(gains / gains[0])
+        figures[f"f3db_{lane}_GHz"] = _crossing(np.array(tones), rel) / 1e9
+        figures[f"gain_{lane}"] = gains[0]
+        for f, r in zip(tones, rel):
+            print(f"* lane {lane.upper()}: {f / 1e6:8.2f} MHz  {r:+7.3f} dB")
+    figures["f3db_GHz"] = min(figures["f3db_a_GHz"], figures["f3db_b_GHz"])
+    return figures
+
+
+def _crossing(freq, rel_db, level=-3.0):
+    """First frequency where the response falls through level, interpolated in log f."""
+    below = np.nonzero(rel_db <= level)[0]
+    if not len(below):
+        raise HeldError(f"the response stays above {level:g} dB up to the highest tone, {freq[-1] / 1e9:.3f} GHz: "
+                        "add a higher tone")
+    i = below[0]
+    if i == 0:
+        raise HeldError("the lowest tone is itself below the level")
+    lf = np.log10(freq[i - 1]) + (level - rel_db[i - 1]) * (np.log10(freq[i]) - np.log10(freq[i - 1])) / (rel_db[i] - rel_db[i - 1])
+    return 10 ** lf
+
+
+def offset(folder):
+    numbers, raw = _chain(folder)
+    tskip, nsamp, vdd = need(numbers, "tskip", "nsamp", "vdd")
+    _, a = held(raw, "a", tskip, int(nsamp), vdd)
+    _, b = held(raw, "b", tskip, int(nsamp), vdd)
+    return {"lane_mV": (a.mean() - b.mean()) * 1e3, "held_a_mV": a.mean() * 1e3, "held_b_mV": b.mean() * 1e3,
+            "spread_a_uV": a.std() * 1e6}
+
+
+def kick(folder):
+    """Kickback: a held lane's values with the other lane switching minus the same with it tied to hold.
+
+    The deck writes kick_<case>.raw for each case (dc_pos, dc_neg, tone): each holds both chains,
+    xdut (both lanes switching) and xref (the other lane tied to hold), with the lanes' top plates as
+    top<lane>_p/_n and ref<lane>_p/_n; the held lane is A, and B with the roles exchanged (params
+    kick_lanes)."""
+    numbers = params(folder)
+    tskip, nsamp, vdd = need(numbers, "tskip", "nsamp", "vdd")
+    stop = _stop(folder)
+    worst, figures = 0.0, {}
+    for case in ("dc_pos", "dc_neg", "tone"):
+        try:
+            raw = load(Path(folder) / f"kick_{case}.raw", stop=stop)
+        except RawError as error:
+            raise HeldError(str(error)) from None
+        for lane, other in (("a", "b"), ("b", "a")):
+            reads, moving = held(raw, lane, tskip, int(nsamp), vdd)
+            still = np.interp(reads, raw.time, raw[f"ref{lane}_p"] - raw[f"ref{lane}_n"])
+            if np.ptp(raw[f"xdut.phi{other}2"]) < vdd / 2:
+                raise HeldError(f"{case}: lane {other.upper()} is not switching in the chain under test")
+            if np.abs(moving).max() < 0.05 and case != "tone":
+                raise HeldError(f"{case}: lane {lane.upper()} holds {np.abs(moving).max() * 1e3:.2f} mV at full scale: not sampling")
+            diff = np.abs(moving - still).max() * 1e3
+            figures[f"kick_{case}_{lane}_mV"] = diff
+            worst = max(worst, diff)
+    figures["kick_mV"] = worst
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure.held", description=__doc__.split("\n")[0])
+    parser.add_argument("what", choices=["sfdr", "bw", "offset", "kick"])
+    parser.add_argument("--lane", choices=["a", "b", "both"], default="both")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        if args.what == "sfdr":
+            figures = sfdr(args.folder, "ab" if args.lane == "both" else args.lane)
+        elif args.what == "bw":
+            figures = bandwidth(args.folder)
+        elif args.what == "offset":
+            figures = offset(args.folder)
+        else:
+            figures = kick(args.folder)
+    except (HeldError, RatingsError, ValueError) as error:
+        print(f"held: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
