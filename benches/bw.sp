@@ -6,7 +6,7 @@ bw: small-signal tracking bandwidth from held samples, clock running (design rev
 * lowest tone is more than 1 dB off the expected held gain. Not .ac, and no node inside a lane.
 .include cells/ullage_top.spice
 .include benches/fixture.spice
-.param nsamp=67 tskip=13n tone_a=0.01
+.param nsamp=67 tskip=25n tone_a=0.01
 .param tone_f0={8*250e6/67}
 .param tone_f1={54*250e6/67}
 .param tone_f2={137*250e6/67}
@@ -42,6 +42,6 @@ Vn9 sn9 sn10 dc 0 sin(0 {-2*tone_a} {tone_f9})
 Vn10 sn10 0 dc 0.6 sin(0.6 {-2*tone_a} {tone_f10})
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .control
-tran 1p 282.5n 0 4p
+tran 1p 294.5n 0 4p
 write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

@@ -7,7 +7,7 @@ kick: invariant 2, the held lane's disturbance by the opening lane, full-scale i
 * opening lane's capacitors draw the most charge (a second review, case 1). kick_mV is the largest.
 .include cells/ullage_top.spice
 .include benches/fixture.spice
-.param fin=240e6 amp=0 vdc=0.2 nsamp=8 tskip=13n
+.param fin=240e6 amp=0 vdc=0.2 nsamp=8 tskip=25n
 Vsp sp 0 dc {0.6+2*vdc} sin({0.6+2*vdc} {2*amp} {fin})
 Vsn sn 0 dc {0.6-2*vdc} sin({0.6-2*vdc} {-2*amp} {fin})
 
@@ -65,15 +65,15 @@ cw3 p12 vss 20f
 
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(refa_p) v(refa_n) v(refb_p) v(refb_n) v(xdut.phia2) v(xdut.phib2)
 .control
-tran 5p 46n 0 10p
+tran 5p 58n 0 10p
 write kick_dc_pos.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(refa_p) v(refa_n) v(refb_p) v(refb_n) v(xdut.phia2) v(xdut.phib2)
 alterparam vdc=-0.2
 reset
-tran 5p 46n 0 10p
+tran 5p 58n 0 10p
 write kick_dc_neg.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(refa_p) v(refa_n) v(refb_p) v(refb_n) v(xdut.phia2) v(xdut.phib2)
 alterparam vdc=0
 alterparam amp=0.2
 reset
-tran 5p 46n 0 10p
+tran 5p 58n 0 10p
 write kick_tone.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(refa_p) v(refa_n) v(refb_p) v(refb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

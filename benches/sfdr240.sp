@@ -7,11 +7,11 @@ sfdr240: single-lane SFDR at 240 MHz, -1 dBFS, whole chain (both lanes read from
 * the worse lane's SFDR.
 .include cells/ullage_top.spice
 .include benches/fixture.spice
-.param fin=238.80597014925374e6 amp=0.1783 nsamp=67 tskip=13n
+.param fin=238.80597014925374e6 amp=0.1783 nsamp=67 tskip=25n
 Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin})
 Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin})
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .control
-tran 2p 282.5n 0 5p
+tran 2p 294.5n 0 5p
 write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

@@ -432,6 +432,7 @@ def main(argv=None):
     except RatingsError as error:
         print(f"measure.ratings: {error}", file=sys.stderr)
         return 1
+    print(f"devices_checked = {len(devices(netlist))}")
     for figure, violations in results:
         print(f"{figure} = {len(violations)}")
         for violation in violations:

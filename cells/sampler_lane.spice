@@ -1,0 +1,27 @@
+* sampler_lane: one bottom-plate sampling lane (pseudo-differential).
+* Track (phi1, phi1e high): bottom plates bp/bn follow inp/inn, top plates held at vcm.
+* Sample: phi1e falls first (top plates float: the sampling instant), then phi1.
+* Hold (phi2 high): both bottom plates to vcm, so their difference is 0 and their common mode
+* is defined; the top-plate difference is -(V(inp)-V(inn)) x Cs/(Cs+Ctop) at the sampling instant.
+* All switches are boosted unit bootstrap_sw cells: at 0.6 V a 0/1.2 V gate has VGS 0.54 V at
+* ss_cold, below the lv Vth (design review finding R1).
+.subckt sampler_lane inp inn topp topn vcm phi1 phi1b phi1e phi1eb phi2 phi2b vdd12 vss
+* bottom-plate switches, two units in parallel a side: R_on <= 40 ohm at ss_hot with the body
+* effect at +FS and spread <= +/-3 ohm need about twice the top switch; gate tracks the input
+XSp1 inp bp phi1 phi1b vdd12 vss bootstrap_sw
+XSp2 inp bp phi1 phi1b vdd12 vss bootstrap_sw
+XSn1 inn bn phi1 phi1b vdd12 vss bootstrap_sw
+XSn2 inn bn phi1 phi1b vdd12 vss bootstrap_sw
+* sampling capacitors 0.5 pF each (stand for the SAR DAC): 18.2 um square cmim,
+* 331 um2 x 1.5 fF/um2 + 2.9 fF perimeter = 0.50 pF; cmim top plate = lane top plate
+XCp topp bp cap_cmim w=18.2u l=18.2u
+XCn topn bn cap_cmim w=18.2u l=18.2u
+* top-plate switches to vcm on the early phase, one unit each (the smallest that meets 40 ohm);
+* a = vcm, so the gate sits at vcm + 0.87 VDD whatever the signal: their charge is common mode
+XTp vcm topp phi1e phi1eb vdd12 vss bootstrap_sw
+XTn vcm topn phi1e phi1eb vdd12 vss bootstrap_sw
+* hold: each bottom plate to vcm (one unit each, a = vcm). The plates meet through vcm; the
+* boosters draw their charge from vcm, never from the floating bottom plates
+XHp vcm bp phi2 phi2b vdd12 vss bootstrap_sw
+XHn vcm bn phi2 phi2b vdd12 vss bootstrap_sw
+.ends sampler_lane
