@@ -34,4 +34,6 @@ echo "swing_err_mV = $&e2"
 echo "err_mV = $&err"
 echo "ipin_p_uA = $&ipu"
 echo "ipin_n_uA = $&inu"
+let ipmax = (abs(ipu) + abs(inu) + abs(abs(ipu) - abs(inu)))/2
+echo "ipin_max_uA = $&ipmax"
 .endc

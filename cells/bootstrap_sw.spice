@@ -10,31 +10,31 @@
 .subckt bootstrap_sw a b ck ckb vdd vss
 * main switch: 36 um is the least that keeps the top-plate switch (a = vcm) <= 40 ohm at
 * ss_cold and ss_hot (lane bench: 35.1 and 37.8 ohm); 3 um fingers
-Msw   a  g  b   vss sg13_lv_nmos w=36u l=0.13u ng=12
+XMsw  a  g  b   vss sg13_lv_nmos w=36u l=0.13u ng=12
 * cb follows a in track (gate g); 4 um holds cb at a against the gate's and the cap's charge
-Mcba  cb g  a   vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMcba cb g  a   vss sg13_lv_nmos w=4u l=0.13u ng=2
 * cb to a at the start of track (gate ck); without it cb floats while the boost cap charges g
 * and is pulled 0.45 V below ground (docs/notes/bootstrap-cb-floats.md)
-Mcbs  cb ck a   vss sg13_lv_nmos w=6u l=0.13u ng=2
+XMcbs cb ck a   vss sg13_lv_nmos w=6u l=0.13u ng=2
 * cb to ground in hold; 4 um drops ct below VDD + |Vtp| fast, so Mtg stops feeding g
-Mcb   cb ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMcb  cb ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * recharges the 1 pF boost cap to VDD within the 1.8 ns hold (gate g = 0); well on ct
-Mct   ct g  vdd ct  sg13_lv_pmos w=6u l=0.13u ng=2
+XMct  ct g  vdd ct  sg13_lv_pmos w=6u l=0.13u ng=2
 * connects the boost cap to g in track (gate x = cb); 12 um: g rises within about 150 ps
-Mtg   g  x  ct  ct  sg13_lv_pmos w=12u l=0.13u ng=4
+XMtg  g  x  ct  ct  sg13_lv_pmos w=12u l=0.13u ng=4
 * x to cb at the start of track (gate ck): moves the gate of Mtg (about 25 fF) in about
 * 30 ps; at 1 um it took 120 ps and delayed g
-Mx1   x  ck cb  vss sg13_lv_nmos w=3u l=0.13u ng=1
+XMx1  x  ck cb  vss sg13_lv_nmos w=3u l=0.13u ng=1
 * keeps x at cb once cb > VDD - Vth, where Mx1 weakens (gate g); only a gate to hold
-Mx2   x  g  cb  vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMx2  x  g  cb  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * x to VDD in hold (gate ck): turns Mtg off once ct is back at VDD; only a gate to hold
-Mpx   x  ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMpx  x  ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * g pull-down, hv cascode (gate VDD): takes the 1.8 V of g, its source y stays below
 * VDD - Vth_hv; 30 um at l = 0.45 um so g falls below vcm + Vth 40-52 ps after ck's edge
 * (this edge is the sampling instant of the top switch; docs/notes/bootstrap-gate-pulldown.md)
-Mdnh  g  vdd y  vss sg13_hv_nmos w=30u l=0.45u ng=10
+XMdnh g  vdd y  vss sg13_hv_nmos w=30u l=0.45u ng=10
 * g pull-down, lv switch on ckb below the cascode; 16 um, not to limit the cascode
-Mdn   y  ckb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+XMdn  y  ckb vss vss sg13_lv_nmos w=16u l=0.13u ng=4
 * boost cap, cmim top plate on ct (the floating node, least parasitic), bottom on cb (driven);
 * 1.0 pF (25.8 um square) against about 0.2 pF on g and ct: g - a = 0.99 V at tt (0.83 VDD)
 XCb   ct cb cap_cmim w=25.8u l=25.8u

@@ -36,11 +36,14 @@ XRT ts vss vss rppd w=1u l=19u
 XMTC pd gc tx vss sg13_hv_nmos w=20u l=0.45u
 * hv pMOS diode: unit of the level shifters' sources (level_shift XMS is 6 units: 300 uA at 50 uA here).
 XMPD pd pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
-* One more unit feeds the return-sink diode; the hv diode MND2 stacked on it keeps this pMOS's VSD <= 2.2 V.
-XMPR nd2 pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
-XMND2 nd2 nd2 nd vss sg13_hv_nmos w=4u l=0.45u
-* Return-sink diode: unit of the level shifters' sinks (level_shift XMK is 6 units).
-XMND nd nd vss vss sg13_lv_nmos w=4u l=1u
+* One more unit feeds the return-sink diode. The two hv diodes MND2, MND3 stacked on it put its drain near
+* 2.3 V, so its VSD (about 1 V) matches the level shifters' sources at g6 and the diode's own: the
+* sinks then return what the sources put in, and the pins carry no net DC current (architecture item 4).
+XMPR nd3 pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
+XMND3 nd3 nd3 nd2 vss sg13_hv_nmos w=16u l=0.45u
+XMND2 nd2 nd2 nd vss sg13_hv_nmos w=16u l=0.45u
+* Return-sink diode: one 6 um finger, the unit of the level shifters' sinks (level_shift XMK is 6 units).
+XMND nd nd vss vss sg13_lv_nmos w=6u l=2u
 
 * ---- level shifters, one a half
 XLSP inp g4p g5p g6p pd nd vdd33 vss level_shift

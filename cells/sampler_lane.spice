@@ -17,11 +17,12 @@ XSn2 inn bn phi1 phi1b vdd12 vss bootstrap_sw
 XCp topp bp cap_cmim w=18.2u l=18.2u
 XCn topn bn cap_cmim w=18.2u l=18.2u
 * top-plate switches to vcm on the early phase, one unit each (the smallest that meets 40 ohm);
-* a = vcm, so the gate sits at vcm + 0.87 VDD whatever the signal: their charge is common mode
-XTp vcm topp phi1e phi1eb vdd12 vss bootstrap_sw
-XTn vcm topn phi1e phi1eb vdd12 vss bootstrap_sw
-* hold: each bottom plate to vcm (one unit each, a = vcm). The plates meet through vcm; the
-* boosters draw their charge from vcm, never from the floating bottom plates
-XHp vcm bp phi2 phi2b vdd12 vss bootstrap_sw
-XHn vcm bn phi2 phi2b vdd12 vss bootstrap_sw
+* clock-boosted (boost_sw): the gate sits at about 1.5 VDD whatever the signal, so their charge is
+* common mode, and the booster draws its charge from the 1.2 V rail, not from vcm
+XTp vcm topp phi1e phi1eb vdd12 vss boost_sw
+XTn vcm topn phi1e phi1eb vdd12 vss boost_sw
+* hold: each bottom plate to vcm (one unit each). The plates meet through vcm; the boosters
+* draw their charge from the rail, never from the floating bottom plates or from vcm
+XHp vcm bp phi2 phi2b vdd12 vss boost_sw
+XHn vcm bn phi2 phi2b vdd12 vss boost_sw
 .ends sampler_lane
