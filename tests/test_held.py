@@ -1,0 +1,94 @@
+"""The chain benches' anchors (design review R7): a dead lane, a source at the wrong level, a raw file
+cut short and a lane that never switches each void the figure; a healthy synthetic chain gives it.
+
+Each case is a synthetic run folder: run.sp with the bench's .params and its tran line, and a
+chain.raw written from numpy (tests/cases/rawfile.py), with the phases and top plates that the
+chain benches save."""
+
+import numpy as np
+import pytest
+
+from measure import held
+from rawfile import write_raw
+
+TCLK, NSAMP, TSKIP, VDD = 4e-9, 67, 25e-9, 1.2
+K = 8                       # cycles in NSAMP samples (coherent, prime to 67)
+FIN = K / (NSAMP * TCLK)    # 29.85 MHz
+AMP = 0.1783                # V peak a pin: -1 dBFS
+STOP = 294.5e-9
+
+
+def deck(folder, stop=STOP):
+    (folder / "run.sp").write_text(
+        "* synthetic chain run\n"
+        f".param tclk={TCLK} tclk0=1n fin={FIN!r} amp={AMP} nsamp={NSAMP} tskip={TSKIP}\n"
+        f".param vdd={VDD}\n"
+        ".control\n"
+        f"tran 2p {stop}\n"
+        ".endc\n")
+
+
+def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True):
+    """A chain.raw whose lanes hold -gain x (pin difference) at each sampling edge, with a third harmonic."""
+    t = np.arange(0, stop + 1e-15, 5e-12)
+    vin = lambda time: 2 * AMP * np.sin(2 * np.pi * FIN * time)
+
+    def phase2(offset):
+        # phi2 high from 100 ps after the lane's sampling edge to its next clock edge
+        cycle = np.mod(t - offset, TCLK)
+        return np.where((cycle > 0.1e-9) & (cycle < TCLK / 2), VDD, 0.0)
+
+    def top(offset, gain):
+        edges = offset + TCLK * np.floor((t - offset) / TCLK)
+        x = vin(edges)
+        return -gain * (x + hd3 * 2 * AMP * np.sin(3 * 2 * np.pi * FIN * edges))
+
+    ta, tb = 1e-9, 3e-9   # clkp and clkn rising edges
+    columns = {"time": t,
+               "v(topa_p)": 0.6 + top(ta, gain_a) / 2, "v(topa_n)": 0.6 - top(ta, gain_a) / 2,
+               "v(topb_p)": 0.6 + top(tb, gain_b) / 2, "v(topb_n)": 0.6 - top(tb, gain_b) / 2,
+               "v(xdut.phia2)": phase2(ta), "v(xdut.phib2)": phase2(tb) if b_switches else np.zeros_like(t)}
+    write_raw(folder / "chain.raw", columns)
+
+
+def test_healthy_chain_gives_its_sfdr(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, hd3=10 ** (-70 / 20))
+    figures = held.sfdr(tmp_path)
+    assert figures["sfdr_dBc"] == pytest.approx(70, abs=0.5)
+    assert figures["gain_a"] == pytest.approx(0.8, rel=0.01)
+
+
+def test_dead_lane_fails(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, gain_b=1e-3)
+    with pytest.raises(held.HeldError, match="lane B"):
+        held.sfdr(tmp_path)
+
+
+def test_source_at_minus_7_dBFS_fails(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, gain_a=0.8 * 10 ** (-6 / 20), gain_b=0.8 * 10 ** (-6 / 20))
+    with pytest.raises(held.HeldError, match="expected"):
+        held.sfdr(tmp_path)
+
+
+def test_raw_file_short_of_its_stop_time_fails(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, stop=200e-9)
+    with pytest.raises(held.HeldError, match="truncated"):
+        held.sfdr(tmp_path)
+
+
+def test_lane_that_never_switches_fails(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, b_switches=False)
+    with pytest.raises(held.HeldError, match="not switching"):
+        held.sfdr(tmp_path)
+
+
+def test_cli_exits_non_zero_on_a_failed_anchor(tmp_path, capsys):
+    deck(tmp_path)
+    chain(tmp_path, gain_a=1e-3)
+    assert held.main(["sfdr", "--folder", str(tmp_path)]) == 1
+    assert "lane A" in capsys.readouterr().err
