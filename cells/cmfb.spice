@@ -5,7 +5,7 @@
 * shifter current up -> out CM up, so the sense goes to the inverting input.
 * ibias is the gate of fe_buffer's 100 uA diode (4 um / 0.5 um); the mirrors here are fractions of it.
 .subckt cmfb outp outn vcm ctl ibias vdd12 vss
-* Sense: 50 kohm rppd (w = 0.5 um, 96 squares) each, bypassed by 0.3 pF; with the input pair's gate
+* Sense: 50 kohm rppd (0.5 um x 96 um, 192 squares) each, bypassed by 0.3 pF; with the input pair's gate
 * (about 0.1 pF) the divider's pole-zero doublet sits at 10-13 MHz, far above the crossover.
 XRSP outp sen vss rppd w=0.5u l=96u
 XRSN outn sen vss rppd w=0.5u l=96u

@@ -1,8 +1,8 @@
 * fe_buffer: pseudo-differential drain-bootstrapped source-follower buffer of ullage-track.
 * Per half (p shown, n mirrored): the pin's 50 ohm termination to the centre tap vcm; a level shifter
 * (level_shift) that feeds the follower M4, its drain bootstrap M5 and the hv outer cascode M6 from the
-* pin; the pull side split into the mirror sink M3a and the small cross-coupled M3b (architecture,
-* "what bulk changes", item 1); R_VDD from 3.3 V. The technique is that of the reference design
+* pin; the pull side, a mirror sink M3a (the plan's cross-coupled M3b is left out: architecture,
+* "what bulk changes", item 1, and design note m3b-removed); R_VDD from 3.3 V. The technique is that of the reference design
 * (a 3-GS/s RF track-and-hold with body biasing in 22-nm SOI, section III): the follower's drain is
 * bootstrapped by two levels of cascoded followers fed through level shifters. Here the bulks sit at
 * ground, the headroom comes from 3.3 V and the outer cascode is sg13_hv.
@@ -14,7 +14,7 @@
 * 2 x 50 ohm rppd: w = 10 um, 0.19 square plus the heads.
 XRTP inp vcm vss rppd w=10u l=1.6u
 XRTN inn vcm vss rppd w=10u l=1.6u
-* vcm decoupling: 6 pF MIM (1.5 fF/um2), the top-plate switches draw their charge from it.
+* vcm decoupling: 6 pF MIM (1.5 fF/um2): the lanes' top plates are reset to vcm through it.
 XCVCM vcm vss cap_cmim w=63u l=63u
 * Weak divider from 1.2 V (2 x 160 kohm rhigh, 3.7 uA) holds vcm at 0.6 V for an AC-coupled source.
 XRV1 vdd12 vcm vss rhigh w=0.5u l=50u
@@ -27,8 +27,8 @@ XRBF ibias nbf vss rppd w=0.5u l=38u
 XCBF nbf vss cap_cmim w=36u l=36u
 
 * ---- CMFB actuator: ctl -> degenerated nMOS transconductor -> hv cascode -> hv pMOS diode.
-* At ctl = 0.75 V the branch carries 50 uA: VGS about 0.45 V, 6 kohm degeneration (0.3 V).
-* Degeneration bounds the current at ctl = 1.26 V to about 130 uA, and makes dI/dctl = 1/7 kohm.
+* 8 um / 1 um over 5 kohm of rppd: at tt the loop settles ctl near 0.71 V with 52 uA in the branch.
+* Degeneration bounds the current at ctl = 1.26 V to about 150 uA and makes dI/dctl about 1/6 kohm.
 XMT tx ctl ts vss sg13_lv_nmos w=8u l=1u
 XRT ts vss vss rppd w=1u l=19u
 * hv cascode, gate at gc (0.49 x vdd33, about 1.6 V): holds the lv transconductor's drain near 0.8 V
@@ -36,7 +36,7 @@ XRT ts vss vss rppd w=1u l=19u
 XMTC pd gc tx vss sg13_hv_nmos w=20u l=0.45u
 * hv pMOS diode: unit of the level shifters' sources (level_shift XMS is 6 units: 300 uA at 50 uA here).
 XMPD pd pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
-* One more unit feeds the return-sink diode. The two hv diodes MND2, MND3 stacked on it put its drain near
+* One more unit feeds the return-sink diode. The two hv diodes MND2, MND3 (16 um) stacked on it put its drain near
 * 2.3 V, so its VSD (about 1 V) matches the level shifters' sources at g6 and the diode's own: the
 * sinks then return what the sources put in, and the pins carry no net DC current (architecture item 4).
 XMPR nd3 pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
@@ -49,24 +49,28 @@ XMND nd nd vss vss sg13_lv_nmos w=6u l=2u
 XLSP inp g4p g5p g6p pd nd vdd33 vss level_shift
 XLSN inn g4n g5n g6n pd nd vdd33 vss level_shift
 
-* ---- p half
-* M4 follower: 200 um / 0.13 um, about 5 mA at VGS 0.65 V; gm + gmb about 55 mS (R_out about 18 ohm).
-XM4P outp g4p d4p vss sg13_lv_nmos w=200u l=0.13u ng=20
-* (ports d g s b: M4's drain is d4p, its source is the output)
-XM5P d4p g5p d5p vss sg13_lv_nmos w=200u l=0.13u ng=20
-* M5 drain bootstrap: same size as M4, so VGS5 tracks VGS4 and VDS4 stays at about 0.25 V.
+* ---- p half (instances as d g s b)
+* M4 follower: 200 um / 0.13 um (20 fingers), 5 mA: gm/ID about 10, where the lv nMOS table (tt,
+* L 0.13 um, VSB 0.6 V) gives 22-25 uA/um and VGS 0.67 V; simulated gm 49 mS, gmb 4.3 mS, so
+* R_out = 1/(gm + gmb) is about 19 ohm (budget 25 ohm). Its drain d4p is bootstrapped by M5.
+XM4P d4p g4p outp vss sg13_lv_nmos w=200u l=0.13u ng=20
+* M5 drain bootstrap: the same size as M4, so VGS5 tracks VGS4 and VDS4 = g5 - g4 - (VGS5 - VGS4)
+* stays near 0.3 V over the swing; its drain d5p (<= 1.45 V at +FS + 0.5 dB) keeps the lv junction
+* under its 1.6 V rating.
+XM5P d5p g5p d4p vss sg13_lv_nmos w=200u l=0.13u ng=20
+* M6 hv outer cascode: 240 um / 0.45 um, gm/ID about 5 at 5 mA: the hv nMOS table (L 0.45 um,
+* VSB 1.3 V, the bulk at ground) gives VGS6 1.21 V at tt and 1.30 V at ss_cold, the stack's budget.
 XM6P d6p g6p d5p vss sg13_hv_nmos w=240u l=0.45u ng=24
-* M6 hv outer cascode: 240 um keeps VGS6 near 1.3 V at ss_cold (Vth about 1.1 V with VSB 1.3 V).
+* R_VDD = 60 ohm (rppd 10 um wide): drops 0.3 V at 5 mA, so M6's VDS stays <= 2.6 V at ff_hot.
 XRDP vdd33 d6p vss rppd w=10u l=2.2u
-* R_VDD = 60 ohm: drops 0.3 V, so M6's VDS stays <= 2.6 V at ff_hot.
 * M3a mirror sink: 50 units of 4 um / 0.5 um, 5 mA, Vdsat about 0.25 V at tt, so it stays saturated
 * down to out = 0.35 V. L = 0.5 um: its output conductance (1.2 mS) is the largest term after gmb4.
 * The cross-coupled M3b of the plan is not fitted: it cost 16-22 dB of HD3 (design note m3b-removed).
 XM3AP outp nbf vss vss sg13_lv_nmos w=200u l=0.5u ng=50
 
 * ---- n half (mirror of the p half)
-XM4N outn g4n d4n vss sg13_lv_nmos w=200u l=0.13u ng=20
-XM5N d4n g5n d5n vss sg13_lv_nmos w=200u l=0.13u ng=20
+XM4N d4n g4n outn vss sg13_lv_nmos w=200u l=0.13u ng=20
+XM5N d5n g5n d4n vss sg13_lv_nmos w=200u l=0.13u ng=20
 XM6N d6n g6n d5n vss sg13_hv_nmos w=240u l=0.45u ng=24
 XRDN vdd33 d6n vss rppd w=10u l=2.2u
 XM3AN outn nbf vss vss sg13_lv_nmos w=200u l=0.5u ng=50

@@ -177,12 +177,16 @@ def offset(folder):
 def kick(folder):
     """Kickback: a held lane's values with the other lane switching minus the same with it tied to hold.
 
-    The deck writes kick_<case>.raw for each case (dc_pos, dc_neg, tone): each holds both chains,
-    xdut (both lanes switching) and xref (the other lane tied to hold), with the lanes' top plates as
-    top<lane>_p/_n and ref<lane>_p/_n; the held lane is A, and B with the roles exchanged (params
-    kick_lanes)."""
+    The deck writes kick_<case>.raw for each case (dc_pos, dc_neg, tone): each holds the chain under
+    test, xdut (both lanes switching), with its top plates top<lane>_p/_n, and the reference chains,
+    lane B tied (lane A's plates refa_p/_n) and lane A tied (lane B's plates refb_p/_n). Lane A is the
+    held lane against the first reference, lane B against the second. At DC full scale (param vdc,
+    a pin) each lane's mean held value must lie within ANCHOR_DB of EXPECTED_GAIN x 2 vdc, or the run
+    is void: a lane that doesn't sample, in both chains alike so that their difference is small,
+    must not pass as a small kick."""
     numbers = params(folder)
-    tskip, nsamp, vdd = need(numbers, "tskip", "nsamp", "vdd")
+    tskip, nsamp, vdd, vdc = need(numbers, "tskip", "nsamp", "vdd", "vdc")
+    expected = EXPECTED_GAIN * 2 * abs(vdc)   # the held magnitude at DC full scale
     stop = _stop(folder)
     worst, figures = 0.0, {}
     for case in ("dc_pos", "dc_neg", "tone"):
@@ -195,8 +199,11 @@ def kick(folder):
             still = np.interp(reads, raw.time, raw[f"ref{lane}_p"] - raw[f"ref{lane}_n"])
             if np.ptp(raw[f"xdut.phi{other}2"]) < vdd / 2:
                 raise HeldError(f"{case}: lane {other.upper()} is not switching in the chain under test")
-            if np.abs(moving).max() < 0.05 and case != "tone":
-                raise HeldError(f"{case}: lane {lane.upper()} holds {np.abs(moving).max() * 1e3:.2f} mV at full scale: not sampling")
+            if case != "tone":
+                level = 20 * np.log10(max(np.abs(moving.mean()), 1e-9) / expected)
+                if abs(level) > ANCHOR_DB:
+                    raise HeldError(f"{case}: lane {lane.upper()} holds {moving.mean() * 1e3:.2f} mV on average, {level:+.1f} dB "
+                                    f"from the expected {expected * 1e3:.0f} mV at DC full scale: not sampling")
             diff = np.abs(moving - still).max() * 1e3
             figures[f"kick_{case}_{lane}_mV"] = diff
             worst = max(worst, diff)

@@ -92,3 +92,47 @@ def test_cli_exits_non_zero_on_a_failed_anchor(tmp_path, capsys):
     chain(tmp_path, gain_a=1e-3)
     assert held.main(["sfdr", "--folder", str(tmp_path)]) == 1
     assert "lane A" in capsys.readouterr().err
+
+
+def kick_case(folder, case, gain_a=0.8, ref_shift=0.0, vdc=0.2, name=None):
+    """kick_<name or case>.raw, held at the DC level of case (dc_pos or dc_neg): the chain under test
+    holds -gain x the pin difference, lane A's reference that plus ref_shift."""
+    t = np.arange(0, 58e-9 + 1e-15, 5e-12)
+    sign = 1 if case == "dc_pos" else -1
+    level_a = -gain_a * 2 * 2 * vdc * sign / 2
+    level_b = -0.8 * 2 * 2 * vdc * sign / 2
+    cycle = lambda offset: np.where((np.mod(t - offset, TCLK) > 0.1e-9) & (np.mod(t - offset, TCLK) < TCLK / 2), VDD, 0.0)
+    columns = {"time": t,
+               "v(topa_p)": 0.6 + level_a / 2 + 0 * t, "v(topa_n)": 0.6 - level_a / 2 + 0 * t,
+               "v(topb_p)": 0.6 + level_b / 2 + 0 * t, "v(topb_n)": 0.6 - level_b / 2 + 0 * t,
+               "v(refa_p)": 0.6 + (level_a + ref_shift) / 2 + 0 * t, "v(refa_n)": 0.6 - (level_a + ref_shift) / 2 + 0 * t,
+               "v(refb_p)": 0.6 + level_b / 2 + 0 * t, "v(refb_n)": 0.6 - level_b / 2 + 0 * t,
+               "v(xdut.phia2)": cycle(1e-9), "v(xdut.phib2)": cycle(3e-9)}
+    write_raw(folder / f"kick_{name or case}.raw", columns)
+
+
+def kick_deck(folder):
+    (folder / "run.sp").write_text(
+        "* synthetic kick run\n"
+        f".param tclk={TCLK} tclk0=1n vdc=0.2 nsamp=8 tskip=25n\n.param vdd={VDD}\n"
+        ".control\ntran 5p 58n\n.endc\n")
+
+
+def test_kick_reads_the_difference_against_the_tied_chain(tmp_path):
+    kick_deck(tmp_path)
+    for case in ("dc_pos", "dc_neg"):
+        kick_case(tmp_path, case, ref_shift=0.3e-3)
+    kick_case(tmp_path, "dc_pos", ref_shift=0.3e-3, name="tone")
+    figures = held.kick(tmp_path)
+    assert figures["kick_mV"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_kick_fails_a_lane_dead_in_both_chains(tmp_path):
+    """The planted fault's case: lane A never samples, in the chain under test and in its reference
+    alike, so their difference is small; the DC anchor must void the run all the same."""
+    kick_deck(tmp_path)
+    for case in ("dc_pos", "dc_neg"):
+        kick_case(tmp_path, case, gain_a=0.03)
+    kick_case(tmp_path, "dc_pos", gain_a=0.03, name="tone")
+    with pytest.raises(held.HeldError, match="lane A .*not sampling"):
+        held.kick(tmp_path)

@@ -50,6 +50,7 @@ def test_cli(run):
     done = run_module("measure.ratings", run, "--unbiased", "unbiased.raw")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.strip().split("\n")
+    assert lines.pop(0) == "devices_checked = 4"
     assert lines[0] == "violations = 3"
     assert any("VGB +1.8000 V" in line and "at 35.0000 ns: xm3 (sg13_lv_nmos)" in line for line in lines[1:4])
     assert any("VDS +1.9000 V" in line and "xdut.xm1" in line for line in lines[1:4])

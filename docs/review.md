@@ -8,20 +8,20 @@ second review's cases are in the second review's own document (`doc/design_revie
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| R1 | top-plate and hold switches can't turn on at 0.6 V | `lane` bench (R_on of each switch at +/-FS), rows `ron_bottom`, `ron_top`, `hold_settle` at ss_cold and ss_hot; `bw` and `sfdr240` at ss_cold | fixed: every switch is boosted. Common-mode switches use the clock booster `boost_sw` (gate about 1.6 VDD), bottom switches `bootstrap_sw`. `signoff sim ... lane`: bottom R_on 15.7 / 19.5 / 20.6 / 14.6 ohm (tt / ss_cold / ss_hot / ff_hot, budget 40), spread +/-1.3-1.8 ohm (budget 3), top 17.4 / 17.2 / 21.0 / 18.9 ohm (budget 40), hold 34-42 ohm, hold residual < 1e-5 mV (budget 0.1). `bw` and `sfdr240` at ss_cold: see the sign-off run below |
-| R2 | the pull device can't carry the follower current with gm near gmb4 | `buffer` bench (DC transfer over +/-FS + 0.5 dB, printed at every corner as the stretch row `buffer_dev`); `sfdr30` | fixed by the split: M3a carries the follower current. M3b, the cross-coupled device, cost 16-22 dB of HD3 and is removed (design note m3b-removed). `signoff sim ... buffer --corner tt`: DC gain 0.886, largest deviation from the end-point line 0.15 mV, output 0.414-0.783 V. `sfdr30` at tt: 71.5 dBc |
-| R3 | `ctl` can't reach the device that sets the shift | `cmfb` at every corner; `cm` with the net DC current into each pin (row `pin_current`, 10 uA) | fixed: `ctl` drives a degenerated nMOS transconductor into an hv pMOS mirror on 3.3 V, mirrored into the sinks. `signoff sim ... cmfb`: PM 80.1 / 84.5 / 78.6 / 76.9 deg (tt / ss_cold / ss_hot / ff_hot), UGB 3.0 / 2.8 / 2.6 / 3.1 MHz. Pin current at tt: 3.8 uA at DC (hand run), 12.8 uA with the clock running (`signoff sim ... cm --corner tt`): open, see the note below |
+| R1 | top-plate and hold switches can't turn on at 0.6 V | `lane` bench (R_on of each switch at +/-FS), rows `ron_bottom`, `ron_top`, `hold_settle` at ss_cold and ss_hot; `bw` and `sfdr240` at ss_cold | fixed: every switch is boosted. Common-mode switches use the clock booster `boost_sw` (gate about 1.6 VDD), bottom switches `bootstrap_sw`. `signoff sim ... lane`: bottom R_on 15.7 / 19.5 / 20.6 / 14.6 ohm (tt / ss_cold / ss_hot / ff_hot, budget 40), spread +/-1.3-1.8 ohm (budget 3), top 17.4 / 17.2 / 21.0 / 18.9 ohm (budget 40), hold 34-42 ohm, hold residual < 1e-5 mV (budget 0.1). Sign-off run of 2026-12-19: `bw` 3.15 GHz and `sfdr240` 74.4 dBc at ss_cold (worst corner ss_hot: 2.71 GHz, 70.7 dBc) |
+| R2 | the pull device can't carry the follower current with gm near gmb4 | `buffer` bench (DC transfer over +/-FS + 0.5 dB, printed at every corner as the stretch row `buffer_dev`); `sfdr30` | fixed by the split: M3a carries the follower current. M3b, the cross-coupled device, cost 16-22 dB of HD3 and is removed (design note m3b-removed). `signoff sim ... buffer --corner tt`: DC gain 0.886, largest deviation from the end-point line 0.15 mV, output 0.414-0.783 V. `sfdr30` at tt: 71.5 dBc (sign-off run). The stretch row `buffer_dev` prints the deviation at every corner: 0.14-1.68 mV, the most at ss_cold, where M3a comes nearest its saturation edge at -FS |
+| R3 | `ctl` can't reach the device that sets the shift | `cmfb` at every corner; `cm` with the net DC current into each pin (row `pin_current`, 10 uA) | fixed: `ctl` drives a degenerated nMOS transconductor into an hv pMOS mirror on 3.3 V, mirrored into the sinks. `signoff sim ... cmfb`: PM 80.1 / 84.5 / 78.6 / 76.9 deg (tt / ss_cold / ss_hot / ff_hot), UGB 3.0 / 2.8 / 2.6 / 3.1 MHz. Pin current: 3.8 uA at DC at tt (hand run of the buffer and CMFB); with the clock running 9.2-13.7 uA over the corners (sign-off run, row `pin_current`): open, see below |
 | R4 | the CMFB sense pole falls inside the crossover | `cmfb` at every corner | fixed: each 50 k sense resistor is bypassed by 0.3 pF; Miller capacitor 5.5 pF puts the crossover at <= 3.1 MHz at ff_hot. PM as in R3 (row 55 deg). The loop-gain plot waits for the datasheet (pending) |
-| R5 | the follower stack is over budget at ss_cold, +FS | `soa` at ss_cold and ff_hot (+FS, -FS, +0.5 dB); `sfdr240` at ss_cold; `buffer` | fixed: all three shifts come from one rppd string carrying the CMFB-set current, so their ratios don't move with the resistor corner. `signoff sim ... soa`: 0 violations at tt and ff_hot over 340 devices; ss_cold: see the sign-off run |
+| R5 | the follower stack is over budget at ss_cold, +FS | `soa` at ss_cold and ff_hot (+FS, -FS, +0.5 dB); `sfdr240` at ss_cold; `buffer` | fixed: all three shifts come from one rppd string carrying the CMFB-set current, so their ratios don't move with the resistor corner. Sign-off run: 0 violations at every corner over the 332 rated devices; `sfdr240` at ss_cold 74.4 dBc |
 | R6 | `bw` had no node where the tracking gain exists | `bw` at every corner, held samples of eleven coherent tones, ports only | fixed. `signoff sim ... bw --corner tt`: 3.15 GHz (both lanes), low tone's held gain 0.797 against the expected 0.80 (anchor +/-1 dB) |
 | R7 | relative benches pass a dead lane | each chain bench anchors the held fundamental of both lanes, the raw file's stop time and the other lane's switching; the planted fault `tests/faults/lane_a_bootstrap_stopped.patch` that `kick` must catch at every corner | built: `measure.held` exits non-zero on a failed anchor; the fault is a `[[fault]]` of the configuration (result in the sign-off run). `tests/test_held.py`: a dead lane, a source 6 dB low, a raw file short of its stop time and a lane that never switches each fail the SFDR figure, and the command exits non-zero (`make pytest`) |
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
-| R9 | an unbiased state overstresses M6 | `soa` prints `violations_unbiased` (ibias 0, clock stopped) | fixed for the unbiased state: an hv follower from a 0.73 vdd33 divider floors each g6, a 2 Mohm bleeder keeps M6 conducting; `violations_unbiased = 0` at tt and ff_hot (`signoff sim ... soa`). The supply ramp is not simulated yet (pending) |
+| R9 | an unbiased state overstresses M6 | `soa` prints `violations_unbiased` (ibias 0, clock stopped) | partly fixed for the unbiased state: an hv follower from a 0.73 vdd33 divider floors each g6, a 2 Mohm bleeder keeps M6 conducting; `violations_unbiased` is 0 at tt, ss_hot and ff_hot and 4 at ss_cold (sign-off run: M5 VSB 1.96 V, VGB 1.84 V at t = 0, where that run's operating point fell back to ngspice's transient op): open. The supply ramp is not simulated yet (pending) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | mismatch bench printing lane skew per sample; the model's `ti_sfdr` | not built yet (model and mismatch skew are later work; pending). The clock generator's sampling-edge drivers are separate identical instances a lane |
 | R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | see the closing note of the issue that built the chain; the chain transient is about 5 CPU-minutes (`sfdr30`, 294.5 ns) |
 
 ## Open from this table
-- Net DC current into the pins with the clock running: 12.8 uA at tt against the 10 uA budget. The
+- Net DC current into the pins with the clock running: 9.2-13.7 uA against the 10 uA budget (row `pin_current`). The
   hold switches take each bottom plate to vcm; half of their channel charge goes back to vcm at
   turn-off and the other half to the bottom plate, which the buffer then takes, so about 9 uA a pin
   is pumped from the source into the buffer. A smaller hold switch (it needs only about 1 kohm to
