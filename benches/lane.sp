@@ -8,7 +8,7 @@ lane: th_lanes block bench, ideal phases, 25 ohm source per side, R_on at +/-FS,
 *   bottom: irr drawn out of bp (bn) in track; flows inp -> switch -> bp.   R = (V(inp) - V(bp)) / irr
 *   top:    irr drawn out of topa_p (topa_n) in track; flows vcm -> switch. R = (V(vcm) - V(top)) / irr
 *   hold:   irr pushed into bn and drawn out of bp in hold (bottom switches off); it flows
-*           bn -> vcm -> bp through both hold switches, so ron_hold_ohm is the plate-to-plate
+*           bn -> vbh -> bp through both hold switches, so ron_hold_ohm is the plate-to-plate
 *           path (two units in series).                                 R = (V(bn) - V(bp)) / irr
 * ron_bot_spread_ohm is half of (max - min) over both sides at +FS and -FS (0.4-0.8 V): the +/- figure.
 * At t = 0 every switch is off and the plates float: at ss_cold the DC operating point fails and

@@ -1,11 +1,12 @@
 * sampler_lane: one bottom-plate sampling lane (pseudo-differential).
 * Track (phi1, phi1e high): bottom plates bp/bn follow inp/inn, top plates held at vcm.
 * Sample: phi1e falls first (top plates float: the sampling instant), then phi1.
-* Hold (phi2 high): both bottom plates to vcm, so their difference is 0 and their common mode
-* is defined; the top-plate difference is -(V(inp)-V(inn)) x Cs/(Cs+Ctop) at the sampling instant.
+* Hold (phi2 high): both bottom plates to vbh, a 0.6 V level that th_lanes makes from the 1.2 V
+* rail, so their difference is 0 and their common mode is defined; the top-plate difference is
+* -(V(inp)-V(inn)) x Cs/(Cs+Ctop) at the sampling instant.
 * All switches are boosted unit bootstrap_sw cells: at 0.6 V a 0/1.2 V gate has VGS 0.54 V at
 * ss_cold, below the lv Vth (design review finding R1).
-.subckt sampler_lane inp inn topp topn vcm phi1 phi1b phi1e phi1eb phi2 phi2b vdd12 vss
+.subckt sampler_lane inp inn topp topn vcm vbh phi1 phi1b phi1e phi1eb phi2 phi2b vdd12 vss
 * bottom-plate switches, two units in parallel a side: R_on <= 40 ohm at ss_hot with the body
 * effect at +FS and spread <= +/-3 ohm need about twice the top switch; gate tracks the input
 XSp1 inp bp phi1 phi1b vdd12 vss bootstrap_sw
@@ -21,8 +22,10 @@ XCn topn bn cap_cmim w=18.2u l=18.2u
 * common mode, and the booster draws its charge from the 1.2 V rail, not from vcm
 XTp vcm topp phi1e phi1eb vdd12 vss boost_sw
 XTn vcm topn phi1e phi1eb vdd12 vss boost_sw
-* hold: each bottom plate to vcm (one unit each). The plates meet through vcm; the boosters
-* draw their charge from the rail, never from the floating bottom plates or from vcm
-XHp vcm bp phi2 phi2b vdd12 vss boost_sw
-XHn vcm bn phi2 phi2b vdd12 vss boost_sw
+* hold: each bottom plate to vbh (one unit each). The plates meet through vbh. Each bottom switch's
+* turn-off leaves its floating plate 0.4-0.6 V low; bringing it back takes about 25 fC a plate a
+* cycle, which vbh supplies from the 1.2 V rail: taken from vcm, it came through the terminations
+* from the input pins (design note vcm-booster-current)
+XHp vbh bp phi2 phi2b vdd12 vss boost_sw
+XHn vbh bn phi2 phi2b vdd12 vss boost_sw
 .ends sampler_lane

@@ -14,7 +14,7 @@ bootstrapped by two levels of cascoded followers fed through level shifters.
  inp ──┬──/\/\──┬── vcm (centre tap, 6 pF)                              ┌─ lane A (phia*): per side
        │        │    vdd33 ─ R_VDD 60 ohm                               │   bootstrap_sw ─ bp ─┬─ Cs 0.5 pF ─ topa_p
  inn ──┘        │      M6  hv cascode   <── g6 ┐                        │   boost_sw top ─ vcm │
-                │      M5  drain bootstrap <── g5 ├ level_shift: I x R  │   boost_sw hold bp ─ vcm
+                │      M5  drain bootstrap <── g5 ├ level_shift: I x R  │   boost_sw hold bp ─ vbh (0.6 V from 1.2 V)
                 │      M4  follower     <── g4 ┘  string from the pin   │
                 │      out ──────────────────────────── outp/outn ──────┤
                 │      M3a mirror sink 5 mA                             └─ lane B (phib*): the same

@@ -10,7 +10,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 |---|---|---|---|
 | R1 | top-plate and hold switches can't turn on at 0.6 V | `lane` bench (R_on of each switch at +/-FS), rows `ron_bottom`, `ron_top`, `hold_settle` at ss_cold and ss_hot; `bw` and `sfdr240` at ss_cold | fixed: every switch is boosted. Common-mode switches use the clock booster `boost_sw` (gate about 1.6 VDD), bottom switches `bootstrap_sw`. `signoff sim ... lane`: bottom R_on 15.7 / 19.5 / 20.6 / 14.6 ohm (tt / ss_cold / ss_hot / ff_hot, budget 40), spread +/-1.3-1.8 ohm (budget 3), top 17.4 / 17.2 / 21.0 / 18.9 ohm (budget 40), hold 34-42 ohm, hold residual < 1e-5 mV (budget 0.1). Sign-off run of 2026-12-19: `bw` 3.15 GHz and `sfdr240` 74.4 dBc at ss_cold (worst corner ss_hot: 2.71 GHz, 70.7 dBc) |
 | R2 | the pull device can't carry the follower current with gm near gmb4 | `buffer` bench (DC transfer over +/-FS + 0.5 dB, printed at every corner as the stretch row `buffer_dev`); `sfdr30` | fixed by the split: M3a carries the follower current. M3b, the cross-coupled device, cost 16-22 dB of HD3 and is removed (design note m3b-removed). `signoff sim ... buffer --corner tt`: DC gain 0.886, largest deviation from the end-point line 0.15 mV, output 0.414-0.783 V. `sfdr30` at tt: 71.5 dBc (sign-off run). The stretch row `buffer_dev` prints the deviation at every corner: 0.14-1.68 mV, the most at ss_cold, where M3a comes nearest its saturation edge at -FS |
-| R3 | `ctl` can't reach the device that sets the shift | `cmfb` at every corner; `cm` with the net DC current into each pin (row `pin_current`, 10 uA) | fixed: `ctl` drives a degenerated nMOS transconductor into an hv pMOS mirror on 3.3 V, mirrored into the sinks. `signoff sim ... cmfb`: PM 80.1 / 84.5 / 78.6 / 76.9 deg (tt / ss_cold / ss_hot / ff_hot), UGB 3.0 / 2.8 / 2.6 / 3.1 MHz. Pin current: 3.8 uA at DC at tt (hand run of the buffer and CMFB); with the clock running 9.2-13.7 uA over the corners (sign-off run, row `pin_current`): open, see below |
+| R3 | `ctl` can't reach the device that sets the shift | `cmfb` at every corner; `cm` with the net DC current into each pin (row `pin_current`, 10 uA) | fixed: `ctl` drives a degenerated nMOS transconductor into an hv pMOS mirror on 3.3 V, mirrored into the sinks. `signoff sim ... cmfb`: PM 80.1 / 84.5 / 78.6 / 76.9 deg (tt / ss_cold / ss_hot / ff_hot), UGB 3.0 / 2.8 / 2.6 / 3.1 MHz. Pin current with the clock running (row `pin_current`, 10 uA): 9.2-13.7 uA in the first sign-off run, from the lanes' hold charge drawn from vcm; after the hold switches were moved to vbh (design note vcm-booster-current), `signoff sim ... cm`: 3.4 uA (tt), 4.3 uA (ff_hot), the other corners in the closing sign-off run |
 | R4 | the CMFB sense pole falls inside the crossover | `cmfb` at every corner | fixed: each 50 k sense resistor is bypassed by 0.3 pF; Miller capacitor 5.5 pF puts the crossover at <= 3.1 MHz at ff_hot. PM as in R3 (row 55 deg). The loop-gain plot waits for the datasheet (pending) |
 | R5 | the follower stack is over budget at ss_cold, +FS | `soa` at ss_cold and ff_hot (+FS, -FS, +0.5 dB); `sfdr240` at ss_cold; `buffer` | fixed: all three shifts come from one rppd string carrying the CMFB-set current, so their ratios don't move with the resistor corner. Sign-off run: 0 violations at every corner over the 332 rated devices; `sfdr240` at ss_cold 74.4 dBc |
 | R6 | `bw` had no node where the tracking gain exists | `bw` at every corner, held samples of eleven coherent tones, ports only | fixed. `signoff sim ... bw --corner tt`: 3.15 GHz (both lanes), low tone's held gain 0.797 against the expected 0.80 (anchor +/-1 dB) |
@@ -21,8 +21,5 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | see the closing note of the issue that built the chain; the chain transient is about 5 CPU-minutes (`sfdr30`, 294.5 ns) |
 
 ## Open from this table
-- Net DC current into the pins with the clock running: 9.2-13.7 uA against the 10 uA budget (row `pin_current`). The
-  hold switches take each bottom plate to vcm; half of their channel charge goes back to vcm at
-  turn-off and the other half to the bottom plate, which the buffer then takes, so about 9 uA a pin
-  is pumped from the source into the buffer. A smaller hold switch (it needs only about 1 kohm to
-  settle in the hold) would cut it; the lanes use one switch size today.
+- The unbiased state at ss_cold: 4 violations at t = 0 (R9 row above), and the supply ramp, not yet
+  simulated; both are project goals, not locked rows, and stand in the pending list.

@@ -26,3 +26,8 @@ see below).
 architecture's "hold switch between the bottom plates" now reads "bottom plates to vcm";
 the lead should carry that into the architecture (it also puts the hold boosters' charge,
 with the top switches', on vcm).
+
+**Later.** The hold switches are now clock-boosted (`boost_sw`, no charge from their terminal) and
+take the bottom plates to vbh, a 0.6 V level made from the 1.2 V rail in `th_lanes`, not to vcm:
+the plates' charge, taken from vcm, came through the terminations from the input pins (design note
+vcm-booster-current).
