@@ -26,11 +26,12 @@ bootstrapped by two levels of cascoded followers fed through level shifters.
 
 ## Results
 
-Schematic level (no block is drawn yet), from one `signoff run signoff/ullage.toml` (2026-12-19,
-spec check 1291 s on 8 cores) over the corners of the specification: tt (27 C, 1.2 V / 3.3 V),
-ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). The run leaves every corner's
-figure in `build/signoff/ullage/spec/table.md`. Plots: `docs/plots/` (made from that run by
-`docs/plots/make_plots.py`).
+Schematic level (no block is drawn yet), from the `signoff run signoff/ullage.toml` that `.ci/run`
+made on a clean clone of commit 676554c (2026-12-19, 8 cores: spec check 1058 s, planted fault
+435 s; verdict SIGNOFF OPEN, every open item on the pending list), over the corners of the
+specification: tt (27 C, 1.2 V / 3.3 V), ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C,
++5 %). A run leaves every corner's figure in `build/signoff/ullage/spec/table.md`. Plots:
+`docs/plots/` (made by `docs/plots/make_plots.py` from an earlier sign-off run of the same day).
 
 | row | limit | worst (corner) | range over corners | status |
 |---|---|---|---|---|
@@ -39,19 +40,18 @@ figure in `build/signoff/ullage/spec/table.md`. Plots: `docs/plots/` (made from 
 | tracking bandwidth, held samples (`bandwidth`) | >= 1.0 GHz | 2.71 GHz (ss_hot) | 2.71-3.15 | met on the schematic; extracted lanes pending |
 | track-mode noise, differential (`noise`) | <= 300 uV rms, tt and hot | 227 uV (ff_hot) | 204-227 | met |
 | CMFB phase margin (`cmfb_pm`) | >= 55 deg | 76.9 deg (ff_hot) | 76.9-84.5 | met |
-| output common mode, idle and full swing (`out_cm`) | <= 30 mV from 0.6 V | 3.7 mV (ss_hot) | 2.2-3.7 | met |
-| power, 3.3 V and 1.2 V (`power`) | <= 90 mW, tt | 39.3 mW (tt) | - | met |
-| kickback, DC +/-FS and a full-scale 240 MHz tone (`kickback`) | <= 0.4 mV | 0.179 mV (ff_hot) | 0.116-0.179 | met |
+| output common mode, idle and full swing (`out_cm`) | <= 30 mV from 0.6 V | 2.8 mV (ss_hot) | 1.4-2.8 | met |
+| power, 3.3 V and 1.2 V (`power`) | <= 90 mW, tt | 39.4 mW (tt) | - | met |
+| kickback, DC +/-FS and a full-scale 240 MHz tone (`kickback`) | <= 0.4 mV | 0.184 mV (ss_hot) | 0.170-0.184 | met |
 | device ratings, +FS, -FS, +0.5 dB (`ratings`) | 0 | 0 | 0 at every corner | met |
-| lane-to-lane offset sigma, 30 mismatch samples (`lane_offset`, stretch) | <= 1.5 mV, tt | 0.47 mV | - | met |
+| lane-to-lane offset sigma, 30 mismatch samples (`lane_offset`, stretch) | <= 1.5 mV, tt | 0.45 mV | - | met |
 | model against transistors (`model_fit`); interleaved SFDR on the model (`ti_sfdr`, stretch) | <= 2 dB; >= 55 dBc | - | - | not built |
 
 Project rows from the design reviews, same run: the closing lane's phi1e falls 156-281 ps before the
 opening lane's phi1 rises; non-overlap 59.6-88.5 ps (50-100); track window >= 1.72 ns; bottom switch
-<= 20.6 ohm, top switch <= 21.0 ohm at the slow corners (40); hold residual 1.2e-6 mV (0.1). Not met:
-net DC current into each input pin with the clock running, 9.2-13.7 uA against 10 uA (pending, see
-`docs/review.md`). Printed only: the buffer's DC deviation from a straight line, 0.14-1.68 mV
-(worst at ss_cold).
+<= 20.6 ohm, top switch <= 21.0 ohm at the slow corners (40); hold residual 1.2e-4 mV (0.1); net DC
+current into each input pin with the clock running 0.005-4.3 uA (10). Printed only: the buffer's DC
+deviation from a straight line, 0.14-1.68 mV (worst at ss_cold).
 
 Not built yet (listed in `signoff/pending`): the lanes' layout with DRC, LVS and extraction (the
 SFDR-240 and bandwidth rows are "extracted lanes"), the model (`model_fit`, `ti_sfdr`), the
