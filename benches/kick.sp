@@ -11,57 +11,46 @@ kick: invariant 2, the held lane's disturbance by the opening lane, full-scale i
 Vsp sp 0 dc {0.6+2*vdc} sin({0.6+2*vdc} {2*amp} {fin})
 Vsn sn 0 dc {0.6-2*vdc} sin({0.6-2*vdc} {-2*amp} {fin})
 
-* A chain with lane B's phases tied to hold, built from the leaf blocks with ullage_top's wiring loads.
-.subckt chain_tied inp inn ck ckb ibias top1p top1n top2p top2n vcm vdd33 vdd12 vss
+* A reference chain: the leaf blocks with ullage_top's wiring loads, each lane's phases as ports, so
+* that one lane is driven by its clock generator and the other is tied to hold.
+.subckt chain_ref inp inn ibias ta_p ta_n tb_p tb_n vcm pa1 pa1b pa1e pa1eb pa2 pa2b
++ pb1 pb1b pb1e pb1eb pb2 pb2b vdd33 vdd12 vss
 xbuf inp inn outp outn vcm ctl ibias vdd33 vdd12 vss fe_buffer
 xcm outp outn vcm ctl ibias vdd12 vss cmfb
-* lane 1 switches (its clock generator on ck, ckb); lane 2 is tied to hold
-xlanes outp outn top1p top1n top2p top2n vcm
-+ p11 p11b p11e p11eb p12 p12b h1 h1b h1e h1eb h2 h2b vdd12 vss th_lanes
-xclk ck ckb p11 p11b p11e p11eb p12 p12b vdd12 vss clkgen
-vh1 h1 vss 0
-vh1b h1b vss {vdd}
-vh1e h1e vss 0
-vh1eb h1eb vss {vdd}
-vh2 h2 vss {vdd}
-vh2b h2b vss 0
+xlanes outp outn ta_p ta_n tb_p tb_n vcm
++ pa1 pa1b pa1e pa1eb pa2 pa2b pb1 pb1b pb1e pb1eb pb2 pb2b vdd12 vss th_lanes
 cwop outp vss 60f
 cwon outn vss 60f
-cw1 p11 vss 20f
-cw2 p11e vss 20f
-cw3 p12 vss 20f
-.ends chain_tied
+cwa1 pa1 vss 20f
+cwa2 pa1e vss 20f
+cwa3 pa2 vss 20f
+cwb1 pb1 vss 20f
+cwb2 pb1e vss 20f
+cwb3 pb2 vss 20f
+.ends chain_ref
 
-* lane B tied: lane A keeps its place (topa) and its clock (clkp rising samples)
-xrefb inpb innb clkp clkn ibb refa_p refa_n dumb_p dumb_n vcmb vdd33 vdd12 0 chain_tied
+* the hold state of a tied lane: phi1 and phi1e low, phi2 high (shared by both references)
+vh1 h1 0 0
+vh1b h1b 0 {vdd}
+vh1e h1e 0 0
+vh1eb h1eb 0 {vdd}
+vh2 h2 0 {vdd}
+vh2b h2b 0 0
+
+* lane B tied: lane A samples on clkp rising, as in xdut
+xrefb inpb innb ibb refa_p refa_n dumb_p dumb_n vcmb qa1 qa1b qa1e qa1eb qa2 qa2b
++ h1 h1b h1e h1eb h2 h2b vdd33 vdd12 0 chain_ref
+xclkrb clkp clkn qa1 qa1b qa1e qa1eb qa2 qa2b vdd12 0 clkgen
 Rspb sp inpb 50
 Rsnb sn innb 50
 Ibb vdd12 ibb {ib}
-* lane A tied (the same chain with the lanes' roles exchanged): lane B samples on clkn rising
-xrefa inpa inna clkn clkp iba dum2p dum2n refb_p refb_n vcma vdd33 vdd12 0 chain_tied_b
+* lane A tied (the roles exchanged): lane B samples on clkn rising, as in xdut
+xrefa inpa inna iba dum2p dum2n refb_p refb_n vcma h1 h1b h1e h1eb h2 h2b
++ qb1 qb1b qb1e qb1eb qb2 qb2b vdd33 vdd12 0 chain_ref
+xclkra clkn clkp qb1 qb1b qb1e qb1eb qb2 qb2b vdd12 0 clkgen
 Rspa sp inpa 50
 Rsna sn inna 50
 Iba vdd12 iba {ib}
-
-.subckt chain_tied_b inp inn ck ckb ibias top1p top1n top2p top2n vcm vdd33 vdd12 vss
-xbuf inp inn outp outn vcm ctl ibias vdd33 vdd12 vss fe_buffer
-xcm outp outn vcm ctl ibias vdd12 vss cmfb
-* lane A (first ports) tied to hold, lane B switching on the swapped clock
-xlanes outp outn top1p top1n top2p top2n vcm
-+ h1 h1b h1e h1eb h2 h2b p11 p11b p11e p11eb p12 p12b vdd12 vss th_lanes
-xclk ck ckb p11 p11b p11e p11eb p12 p12b vdd12 vss clkgen
-vh1 h1 vss 0
-vh1b h1b vss {vdd}
-vh1e h1e vss 0
-vh1eb h1eb vss {vdd}
-vh2 h2 vss {vdd}
-vh2b h2b vss 0
-cwop outp vss 60f
-cwon outn vss 60f
-cw1 p11 vss 20f
-cw2 p11e vss 20f
-cw3 p12 vss 20f
-.ends chain_tied_b
 
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(refa_p) v(refa_n) v(refb_p) v(refb_n) v(xdut.phia2) v(xdut.phib2)
 .control

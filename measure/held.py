@@ -29,7 +29,7 @@ import numpy as np
 
 from measure import spectrum
 from measure.raw import RawError, load
-from measure.ratings import RatingsError, read_deck, value
+from measure.ratings import RatingsError, deck_times, read_deck, value
 
 READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
 EXPECTED_GAIN = 0.80          # held differential over pin differential: buffer 0.84 x Cs/(Cs + Ctop) 0.95
@@ -92,7 +92,6 @@ def _chain(folder, name="chain.raw"):
 
 
 def _stop(folder):
-    from measure.ratings import deck_times
     return deck_times(Path(folder) / "run.sp")[0]
 
 

@@ -59,31 +59,16 @@ def test_healthy_chain_gives_its_sfdr(tmp_path):
     assert figures["gain_a"] == pytest.approx(0.8, rel=0.01)
 
 
-def test_dead_lane_fails(tmp_path):
+@pytest.mark.parametrize("planted, says", [
+    ({"gain_b": 1e-3}, "lane B"),                                          # a dead lane
+    ({"gain_a": 0.8 * 10 ** (-6 / 20), "gain_b": 0.8 * 10 ** (-6 / 20)}, "expected"),   # source at -7 dBFS
+    ({"stop": 200e-9}, "truncated"),                                       # raw file short of its stop time
+    ({"b_switches": False}, "not switching"),                              # a lane that never switches
+])
+def test_failed_anchor_voids_the_sfdr(tmp_path, planted, says):
     deck(tmp_path)
-    chain(tmp_path, gain_b=1e-3)
-    with pytest.raises(held.HeldError, match="lane B"):
-        held.sfdr(tmp_path)
-
-
-def test_source_at_minus_7_dBFS_fails(tmp_path):
-    deck(tmp_path)
-    chain(tmp_path, gain_a=0.8 * 10 ** (-6 / 20), gain_b=0.8 * 10 ** (-6 / 20))
-    with pytest.raises(held.HeldError, match="expected"):
-        held.sfdr(tmp_path)
-
-
-def test_raw_file_short_of_its_stop_time_fails(tmp_path):
-    deck(tmp_path)
-    chain(tmp_path, stop=200e-9)
-    with pytest.raises(held.HeldError, match="truncated"):
-        held.sfdr(tmp_path)
-
-
-def test_lane_that_never_switches_fails(tmp_path):
-    deck(tmp_path)
-    chain(tmp_path, b_switches=False)
-    with pytest.raises(held.HeldError, match="not switching"):
+    chain(tmp_path, **planted)
+    with pytest.raises(held.HeldError, match=says):
         held.sfdr(tmp_path)
 
 

@@ -93,28 +93,16 @@ def test_truncated_ascii(rc, tmp_path):
         load(tmp_path / "cut.raw")
 
 
-def test_header_says_more_points(rc, tmp_path):
-    data = (rc / "rc_tran.raw").read_bytes().replace(b"No. Points: 2032", b"No. Points: 2040", 1)
-    (tmp_path / "more.raw").write_bytes(data)
-    with pytest.raises(RawError, match="truncated"):
-        load(tmp_path / "more.raw")
-
-
-def test_wrong_byte_count(rc, tmp_path):
-    data = (rc / "rc_tran.raw").read_bytes()
-    (tmp_path / "long.raw").write_bytes(data + b"\0" * 24)
-    with pytest.raises(RawError, match="wrong byte count"):
-        load(tmp_path / "long.raw")
-
-
-def test_garbled_header(rc, tmp_path):
-    data = (rc / "rc_tran.raw").read_bytes().replace(b"No. Variables: 6", b"No. Variables: six", 1)
-    (tmp_path / "bad.raw").write_bytes(data)
-    with pytest.raises(RawError, match="garbled"):
+@pytest.mark.parametrize("damage, says", [
+    (lambda data: data.replace(b"No. Points: 2032", b"No. Points: 2040", 1), "truncated"),   # header says more points
+    (lambda data: data + b"\0" * 24, "wrong byte count"),                                    # bytes after the last plot
+    (lambda data: data.replace(b"No. Variables: 6", b"No. Variables: six", 1), "garbled"),    # an unreadable header
+    (lambda data: bytes(range(256)) * 8, "garbled"),                                           # no raw file at all
+])
+def test_damaged_binary(rc, tmp_path, damage, says):
+    (tmp_path / "bad.raw").write_bytes(damage((rc / "rc_tran.raw").read_bytes()))
+    with pytest.raises(RawError, match=says):
         load(tmp_path / "bad.raw")
-    (tmp_path / "noise.raw").write_bytes(bytes(range(256)) * 8)
-    with pytest.raises(RawError, match="garbled"):
-        load(tmp_path / "noise.raw")
 
 
 def test_nan_data(rc, tmp_path):

@@ -25,3 +25,10 @@ second review's cases are in the second review's own document (`doc/design_revie
 ## Open from this table
 - The unbiased state at ss_cold: 4 violations at t = 0 (R9 row above), and the supply ramp, not yet
   simulated; both are project goals, not locked rows, and stand in the pending list.
+- Full-swing node voltages read from the sign-off run's `soa` raw files (+0.5 dB over full scale, every
+  node saved): at ss_cold the level shifters' hv pMOS sources keep 0.35 V of VSD at the +FS peak
+  (architecture budget 0.4 V), M5's drain reaches 1.47 V (budget 1.3 V; rating 1.6 V) and the output
+  falls to 0.375 V, where M3a nears its saturation edge (the stretch row `buffer_dev` is 1.68 mV there).
+  Every rating holds and every row is met; these are the stack's tightest margins, first to look at
+  when the lanes are extracted. The boosted gates top out at 1.72 V (bottom) and 1.98 V (top, ff_hot),
+  the top plates stay above 0.05 V, and vbh moves 0.47-0.69 V over the corners.
