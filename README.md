@@ -27,8 +27,8 @@ bootstrapped by two levels of cascoded followers fed through level shifters.
 ## Results
 
 Schematic level (no block is drawn yet), from the `signoff run signoff/ullage.toml` that `.ci/run`
-made on a clean clone of commit 676554c (2026-12-19, 8 cores: spec check 1058 s, planted fault
-435 s; verdict SIGNOFF OPEN, every open item on the pending list), over the corners of the
+made on a clean clone of commit 223a725 (2026-12-19, 8 cores: spec check 1031 s, planted fault
+416 s; verdict SIGNOFF OPEN, every open item on the pending list), over the corners of the
 specification: tt (27 C, 1.2 V / 3.3 V), ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C,
 +5 %). A run leaves every corner's figure in `build/signoff/ullage/spec/table.md`. Plots:
 `docs/plots/` (made by `docs/plots/make_plots.py` from an earlier sign-off run of the same day).

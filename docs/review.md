@@ -4,7 +4,7 @@ The first review of the plan (design review, findings R1-R11) and what shows eac
 test or run, and that run's result. Figures from `signoff run signoff/ullage.toml` name that run;
 figures from one bench at one corner name `signoff sim signoff/ullage.toml BENCH --corner C`. All
 runs are on the schematic (no block is drawn yet). "Sign-off run" below is the last one of 2026-12-19,
-made by `.ci/run` on a clean clone of commit 676554c (spec check 1058 s, planted fault 435 s, 8 cores);
+made by `.ci/run` on a clean clone of commit 223a725 (spec check 1031 s, planted fault 416 s, 8 cores);
 figures of an earlier run say so. The
 second review's cases are in the second review's own document (`doc/design_review.rst`).
 
@@ -20,7 +20,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
 | R9 | an unbiased state overstresses M6 | `soa` prints `violations_unbiased` (ibias 0, clock stopped) | partly fixed for the unbiased state: an hv follower from a 0.73 vdd33 divider floors each g6, a 2 Mohm bleeder keeps M6 conducting; `violations_unbiased` is 0 at tt, ss_hot and ff_hot and 4 at ss_cold (sign-off run: M5 VSB 1.96 V, VGB 1.84 V at t = 0, where that run's operating point fell back to ngspice's transient op): open. The supply ramp is not simulated yet (pending) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | mismatch bench printing lane skew per sample; the model's `ti_sfdr` | not built yet (model and mismatch skew are later work; pending). The clock generator's sampling-edge drivers are separate identical instances a lane |
-| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | the whole `.ci/run` took 25 min on 8 cores (pip and pytest under a minute, spec check 1058 s, the fault's four kick runs 435 s); the longest bench is `kick`, about 10.4 min a corner (three chains, three transients each, an earlier run); one chain transient (`sfdr30`, 294.5 ns) is about 5 CPU-minutes. On a 2-core machine the run would take about 1.5-2 h: open |
+| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | the whole `.ci/run` took 25 min on 8 cores (pip and pytest under a minute, spec check 1031 s, the fault's four kick runs 416 s); the longest bench is `kick`, about 10.4 min a corner (three chains, three transients each, an earlier run); one chain transient (`sfdr30`, 294.5 ns) is about 5 CPU-minutes. On a 2-core machine the run would take about 1.5-2 h: open |
 
 ## Open from this table
 - The unbiased state at ss_cold: 4 violations at t = 0 (R9 row above), and the supply ramp, not yet
