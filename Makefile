@@ -1,27 +1,40 @@
 # ullage-track: the project's commands. `signoff` (a tool the project needs, on PATH) is the sign-off.
 SIGNOFF ?= signoff
 CONFIG  := signoff/ullage.toml
+LANES   := signoff/lanes.toml
 PYTHON  ?= python3
+# the Python packages that the project imports, pinned (requirements.txt); installed once per
+# requirements.txt into the interpreter that runs the benches' post scripts (design review C1)
+DEPS    := build/.deps-installed
 
-.PHONY: sim test pytest signoff tables plots clean
+.PHONY: sim test deps pytest signoff layout tables plots clean
 
 # The typical chain bench: single-lane SFDR at 30 MHz, tt, printed with all its figures.
-sim:
+sim: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) sfdr30 --corner tt
 
 # The README's test command: the measurement code's tests, then the whole sign-off run.
 test: pytest signoff
 
-pytest:
+deps: $(DEPS)
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(dir $@) && touch $@
+
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(DEPS)
 	@echo "== signoff/pending (figures not yet met, parts not yet built)"
 	@cat signoff/pending
 	$(SIGNOFF) run $(CONFIG)
 
+# th_lanes drawn by its gdstk script: build/gds/th_lanes.gds
+layout: $(DEPS)
+	$(PYTHON) layout/th_lanes.py
+
 # gm/ID and delay tables from ngspice sweeps of the kit's models (sizing/README.md).
-tables:
+tables: $(DEPS)
 	$(PYTHON) -m sizing.gmid
 	$(PYTHON) -m sizing.delay
 
