@@ -8,17 +8,17 @@ cm: buffer output common mode, untrimmed, idle and over full swing; net DC curre
 .param fin=240e6 amp=0
 Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin})
 Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin})
-.save v(xdut.outp) v(xdut.outn) v(sp) v(sn) v(inp) v(inn)
+.save v(xdut.xchain.outp) v(xdut.xchain.outn) v(sp) v(sn) v(inp) v(inn)
 .control
 tran 5p 200n 0 10p
-let cm = (v(xdut.outp)+v(xdut.outn))/2
+let cm = (v(xdut.xchain.outp)+v(xdut.xchain.outn))/2
 meas tran cm_idle avg cm from=100n to=200n
 let e1 = 1e3*abs(cm_idle-0.6)
 set e1v = "$&e1"
 alterparam amp=0.2
 reset
 tran 5p 200n 0 10p
-let cm = (v(xdut.outp)+v(xdut.outn))/2
+let cm = (v(xdut.xchain.outp)+v(xdut.xchain.outn))/2
 let ipp = (v(sp)-v(inp))/50
 let ipn = (v(sn)-v(inn))/50
 meas tran cm_swing avg cm from=100n to=200n

@@ -11,24 +11,8 @@ kick: invariant 2, the held lane's disturbance by the opening lane, full-scale i
 Vsp sp 0 dc {0.6+2*vdc} sin({0.6+2*vdc} {2*amp} {fin})
 Vsn sn 0 dc {0.6-2*vdc} sin({0.6-2*vdc} {-2*amp} {fin})
 
-* A reference chain: the leaf blocks with ullage_top's wiring loads, each lane's phases as ports, so
-* that one lane is driven by its clock generator and the other is tied to hold.
-.subckt chain_ref inp inn ibias ta_p ta_n tb_p tb_n vcm pa1 pa1b pa1e pa1eb pa2 pa2b
-+ pb1 pb1b pb1e pb1eb pb2 pb2b vdd33 vdd12 vss
-xbuf inp inn outp outn vcm ctl ibias vdd33 vdd12 vss fe_buffer
-xcm outp outn vcm ctl ibias vdd12 vss cmfb
-xlanes outp outn ta_p ta_n tb_p tb_n vcm
-+ pa1 pa1b pa1e pa1eb pa2 pa2b pb1 pb1b pb1e pb1eb pb2 pb2b vdd12 vss th_lanes
-cwop outp vss 60f
-cwon outn vss 60f
-cwa1 pa1 vss 20f
-cwa2 pa1e vss 20f
-cwa3 pa2 vss 20f
-cwb1 pb1 vss 20f
-cwb2 pb1e vss 20f
-cwb3 pb2 vss 20f
-.ends chain_ref
-
+* The reference chains are ullage_top's own wiring below the clock generators (ullage_chain, with each
+* lane's phases as ports): one lane driven by a clkgen, the other tied to hold (review C4).
 * the hold state of a tied lane: phi1 and phi1e low, phi2 high (shared by both references)
 vh1 h1 0 0
 vh1b h1b 0 {vdd}
@@ -39,14 +23,14 @@ vh2b h2b 0 0
 
 * lane B tied: lane A samples on clkp rising, as in xdut
 xrefb inpb innb ibb refa_p refa_n dumb_p dumb_n vcmb qa1 qa1b qa1e qa1eb qa2 qa2b
-+ h1 h1b h1e h1eb h2 h2b vdd33 vdd12 0 chain_ref
++ h1 h1b h1e h1eb h2 h2b vdd33 vdd12 0 ullage_chain
 xclkrb clkp clkn qa1 qa1b qa1e qa1eb qa2 qa2b vdd12 0 clkgen
 Rspb sp inpb 50
 Rsnb sn innb 50
 Ibb vdd12 ibb {ib}
 * lane A tied (the roles exchanged): lane B samples on clkn rising, as in xdut
 xrefa inpa inna iba dum2p dum2n refb_p refb_n vcma h1 h1b h1e h1eb h2 h2b
-+ qb1 qb1b qb1e qb1eb qb2 qb2b vdd33 vdd12 0 chain_ref
++ qb1 qb1b qb1e qb1eb qb2 qb2b vdd33 vdd12 0 ullage_chain
 xclkra clkn clkp qb1 qb1b qb1e qb1eb qb2 qb2b vdd12 0 clkgen
 Rspa sp inpa 50
 Rsna sn inna 50
