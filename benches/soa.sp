@@ -1,12 +1,13 @@
-soa: device ratings (invariant 3) over full swing, and the unbiased state
+soa: device ratings (invariant 3) over full swing, and the stack's and plates' margins
 * Every node is saved and measure.ratings reads each device's terminals from the simulated netlist,
 * against the rating table of the architecture. Runs, each of seven whole clock periods from 0 s:
 *   soa_pos.raw   DC input at +FS (+0.2 V a pin, differential 0.4 V)
 *   soa_neg.raw   DC input at -FS
 *   soa_over.raw  a 240 MHz tone at +0.5 dB over full scale
-*   soa_unb.raw   the unbiased state: ibias 0, clock stopped, inputs at 0.6 V (a project goal, printed
-*                 as violations_unbiased; not a locked row)
-* measure.ratings fails unless each raw file reaches the stop time with whole clock periods.
+* measure.ratings fails unless each raw file reaches the stop time with whole clock periods, and
+* prints, over the three runs, the thin margins of the review of the first chain (C5): the level
+* shifters' source VSD, M5's drain, the outputs and the top plates (each with its run and time).
+* The unbiased state and the supply ramps are the ramp bench's (design review R9, C2).
 .include cells/ullage_top.spice
 .include benches/fixture.spice
 .param fin=240e6 amp=0 vdc=0.2
@@ -24,10 +25,4 @@ alterparam amp=0.2119
 reset
 tran 5p 29n 0 10p
 write soa_over.raw
-alterparam amp=0
-alterparam ib=0
-alterparam ckon=0
-reset
-tran 5p 29n 0 10p
-write soa_unb.raw
 .endc

@@ -87,4 +87,44 @@ XMFP vdd33 gfl g6p vss sg13_hv_nmos w=1u l=1u
 XMFN vdd33 gfl g6n vss sg13_hv_nmos w=1u l=1u
 XRBP d5p vss vss rhigh w=0.5u l=700u
 XRBN d5n vss vss rhigh w=0.5u l=700u
+
+* ---- the state with the bias absent (review of the first chain, C2). With ibias at 0 the CMFB has
+* no tail and no sink, so ctl floats up to vdd12 (1.01 V at ss_cold): the transconductor then runs
+* the level shifters near 900 uA, g6 reaches 3.25 V and M5's drain 2.3 V with no current in the stack.
+* With ctl low instead, no shift current at all lets the strings pull g6 down to the pin, and M6
+* carries all of vdd33. So with the bias absent, ctl is held at ground and a standby current from
+* vdd33 alone (no vdd12 or ibias needed) runs the level shifters at about half to three quarters of
+* their operating current: the taps, and with them the stack, sit near their operating levels at
+* every supply and in either order. When ibias arrives, ctl is let go at once and the standby fades
+* over about a microsecond, so that the CMFB (3 MHz crossover, first stage slewing 10 uA into 5.5 pF)
+* takes the shift current over with only a small dip: a deep one, with M3a already sinking 5 mA,
+* pulls M6's source down and puts all of vdd33 across M6 (design note unbiased-state).
+* Detectors: nob and nsb are each a 0.4 x vdd33 divider (2 uA, rhigh) that a 1/4 copy of the bias
+* diode pulls to ground once ibias exceeds about 8 uA (the copy sinks up to 25 uA against the
+* divider's 2 uA, so with the bias present each sits at a few tens of mV). Their high level, 1.39 V
+* at 3.465 V, stays under the 1.6 V lv gate rating.
+XRN1 vdd33 nob vss rhigh w=0.5u l=300u
+XRN2 nob vss vss rhigh w=0.5u l=200u
+XMNB nob ibias vss vss sg13_lv_nmos w=1u l=0.5u
+XRS1 vdd33 nsb vss rhigh w=0.5u l=300u
+XRS2 nsb vss vss rhigh w=0.5u l=200u
+XMNS nsb nsd vss vss sg13_lv_nmos w=1u l=0.5u
+* nsb's copy sees the bias through 1.5 Mohm and 1 pF (1.5 us): the standby fades over about a
+* microsecond, slower than the CMFB can slew ctl (its first stage, 10 uA into 5.5 pF) to take the
+* current over; at power-up it costs nothing, since nsd starts at ground with the bias absent.
+XRSD ibias nsd vss rhigh w=0.5u l=463u
+XCSD nsd vss cap_cmim w=26u l=26u
+* ctl pull-down: 2 um / 0.5 um, in triode with nob high, holds ctl within a few mV of ground against
+* the CMFB's unbiased output, whose second stage the CMFB turns off itself with the bias absent
+* (leakage only); off with the bias present.
+XMCP ctl nob vss vss sg13_lv_nmos w=2u l=0.5u
+* Standby current: an hv switch and 75 kohm of rppd from the hv pMOS diode pd to ground, about 30 uA
+* at 3.3 V; the level shifters carry six times that (the return sinks copy it too), so each shift is
+* 6 x 5.75/75 x (vdd33 - VSG): the string's and this resistor's corners cancel, and the shift follows
+* vdd33 (ramp bench, vdd33 up, before ibias: g6 1.62 V, M6's source 0.91 V at ss_cold and 3.135 V;
+* 1.82 V and 1.22 V at ff_hot and 3.465 V; M6's source is held up by the 2 Mohm bleeder).
+* hv switch: its drain sits at pd (2.3 V) when off; 10 um / 0.45 um, whose on-resistance (estimated at
+* about 2 kohm with nsb at 1.2 V) is small against the 75 kohm.
+XMSB sb nsb vss vss sg13_hv_nmos w=10u l=0.45u
+XRSB pd sb vss rppd w=0.5u l=143u
 .ends fe_buffer

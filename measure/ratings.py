@@ -26,21 +26,39 @@ instance X... of sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos, sg13_hv_pmos (d g s b
 
 The check fails (RatingsError) instead of counting when it can't cover the run: a raw file missing,
 truncated or garbled, a node of a rated device not saved, a subcircuit not defined, no stop time or
-clock period, a raw file that does not start at 0 s, does not reach the deck's stop time, holds less
-than one whole clock period, or leaves a gap longer than a tenth of a clock period between points.
+clock period, a raw file that does not start at 0 s or does not reach the deck's stop time, or a
+time step longer than its rule allows. The rules, by what the clock does in the run:
+- running (the biased runs): the clock runs from 0 s; the stop time holds at least one whole clock
+  period and no step is longer than a tenth of the period.
+- ramp (a supply ramp): the clock is stopped until clock_start (param tckon) and then runs; no step
+  is longer than MAX_STOPPED_STEP (5 ns) before clock_start nor than a tenth of the period after it,
+  and at least MIN_CLOCKED_PERIODS (2) whole periods lie between clock_start and the stop time.
+- stopped (the unbiased state): no step is longer than MAX_STOPPED_STEP anywhere.
 
-    check(netlist, raws, stop=None, period=None) -> list[Violation]   every plot of every raw file
+    check(netlist, raws, stop=None, period=None, clock="running", clock_start=None) -> list[Violation]
+                                    every plot of every raw file, under the rule of clock
     check_plot(raw, devices, source="") -> list[Violation]            one plot, no coverage check
+    margins(netlist, raws, start=None) -> [(Margin, value, where)]    the MARGINS figures (below)
     devices(netlist) -> list[Device]
     deck_times(netlist) -> (stop_s, period_s or None)
     read_deck(netlist) -> the deck's subcircuits, top-level instances, .global nodes, top-level
                           .params {name: text}, .control lines and .tran lines
     value(text, params) -> float    a SPICE number or {expression} of .params, in SI units
 
+The margins (review of the first chain, C5) are node figures of the chain, found by subcircuit and
+local name so that they survive a change of hierarchy or an extracted th_lanes: the level shifters'
+source VSD (level_shift xms), M5's drain (fe_buffer xm5p, xm5n), the outputs (the sources of
+fe_buffer's xm4p, xm4n) and the top plates (the ports topa_p, topa_n, topb_p, topb_n of th_lanes),
+each the lowest or highest value from one clock period after the clock's first edge on.
+
 CLI, in the run folder ($SIGNOFF_DIR if set, else the current folder):
-    python3 -m measure.ratings [--raw soa.raw ...] [--unbiased RAW ...] [--period T] [--stop T]
-prints 'violations = N' (and 'violations_unbiased = N'), each followed by its list; exits non-zero,
-with the reason on stderr, when the check can't run.
+    python3 -m measure.ratings [--raw soa.raw ...] [--margins] [--unbiased RAW ...]
+                               [--ramp RAW ...] [--stopped RAW ...] [--period T] [--stop T]
+prints 'violations = N' for the --raw files (the default soa.raw, or none when --ramp or --stopped
+is given), 'violations_unbiased = N' for --unbiased files (the running rule), and
+'violations_startup = N' for the --ramp and --stopped files together, each followed by its list;
+with --margins, each margin figure and where it was found. Exits non-zero, with the reason on
+stderr, when the check can't run.
 """
 
 import argparse
@@ -58,7 +76,9 @@ import numpy as np
 from measure.raw import RawError, check_stop, load_plots
 
 GROUND = {"0", "gnd"}
-MAX_STEP_SHARE = 0.1  # the largest time step allowed, as a share of the clock period
+MAX_STEP_SHARE = 0.1  # the largest time step allowed while the clock runs, as a share of the clock period
+MAX_STOPPED_STEP = 5e-9  # the largest time step allowed while the clock is stopped (s): a 200th of a 1 us supply ramp
+MIN_CLOCKED_PERIODS = 2  # whole clock periods that a supply ramp must run after its clock starts
 
 
 @dataclass(frozen=True)
@@ -89,6 +109,15 @@ class Device:
     name: str    # flattened instance name, lower case: xdut.xbuf.xm4
     model: str   # the kit subcircuit
     nodes: tuple  # flattened node names: (d, g, s, b) or (plus, minus)
+    parent: str = ""  # the subcircuit whose body holds the device ("" at the top level)
+    local: str = ""   # its instance name there: xm4
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str    # flattened instance name of a project subcircuit: xdut.xlanes
+    subckt: str  # its subcircuit: th_lanes
+    ports: dict  # port name: flattened node name
 
 
 @dataclass(frozen=True)
@@ -221,9 +250,14 @@ def devices(netlist):
 
 
 def _devices(deck):
-    found = []
+    return _flatten(deck)[0]
 
-    def expand(instances, prefix, mapping, depth):
+
+def _flatten(deck):
+    """(rated devices, instances of the netlist's own subcircuits), flattened as ngspice names them."""
+    found, placed = [], []
+
+    def expand(instances, prefix, mapping, depth, parent):
         if depth > 50:
             raise RatingsError(f"subcircuits nest deeper than 50 levels at {prefix}: a subcircuit instantiates itself")
         for instance, nodes, subckt in instances:
@@ -233,17 +267,18 @@ def _devices(deck):
                 wanted = 2 if subckt == "cap_cmim" else 4
                 if len(nets) != wanted:
                     raise RatingsError(f"{name} ({subckt}) has {len(nets)} nodes, not {wanted}")
-                found.append(Device(name, subckt, nets))
+                found.append(Device(name, subckt, nets, parent, instance))
             elif subckt in deck.subckts:
                 ports, body = deck.subckts[subckt]
                 if len(ports) != len(nets):
                     raise RatingsError(f"{name} connects {len(nets)} nodes to {subckt}, which has {len(ports)} ports")
-                expand(body, name + ".", dict(zip(ports, nets)), depth + 1)
+                placed.append(Instance(name, subckt, dict(zip(ports, nets))))
+                expand(body, name + ".", dict(zip(ports, nets)), depth + 1, subckt)
             elif subckt not in UNRATED_KIT and subckt not in _kit_subckts():
                 raise RatingsError(f"{name}: subcircuit {subckt} is defined neither in the netlist nor in the kit")
 
-    expand(deck.top, "", {}, 0)
-    return found
+    expand(deck.top, "", {}, 0, "")
+    return found, placed
 
 
 def _net(node, prefix, globals_):
@@ -333,8 +368,16 @@ def _period(deck):
 
 # ---------------------------------------------------------------- the check
 
-def check(netlist, raws, stop=None, period=None):
-    """Violations over every plot of every raw file; stop and period default to the netlist's."""
+CLOCKS = ("running", "ramp", "stopped")
+
+
+def check(netlist, raws, stop=None, period=None, clock="running", clock_start=None):
+    """Violations over every plot of every raw file; stop, period and clock_start default to the
+    netlist's (its transient's stop, params tclk and tckon). clock says what each run covers:
+    'running' (the clock runs from 0 s), 'ramp' (the clock is stopped until clock_start, then runs)
+    or 'stopped' (the clock is stopped throughout); see _covered and _covered_startup."""
+    if clock not in CLOCKS:
+        raise RatingsError(f"clock must be one of {', '.join(CLOCKS)}, not {clock!r}")
     if not raws:
         raise RatingsError("no raw file to check")
     deck = read_deck(netlist)
@@ -347,35 +390,78 @@ def check(netlist, raws, stop=None, period=None):
         raise RatingsError(f"{netlist} has no param tclk; give the clock period (--period)")
     if not period > 0 or not stop > 0:
         raise RatingsError(f"the stop time ({stop:g} s) and the clock period ({period:g} s) must be positive")
+    if clock == "ramp" and clock_start is None:
+        if "tckon" not in deck.params:
+            raise RatingsError(f"{netlist} has no param tckon; give the time the clock starts (--clock-start)")
+        clock_start = value(deck.params["tckon"], deck.params)
     violations = []
     for path in raws:
-        try:
-            plots = load_plots(path)
-        except RawError as error:
-            raise RatingsError(str(error)) from None
-        for index, raw in enumerate(plots):
-            source = str(Path(path).name) + (f" plot {index}" if len(plots) > 1 else "")
-            _covered(raw, source, stop, period)
+        for raw, source in _plots(path):
+            if clock == "running":
+                _covered(raw, source, stop, period)
+            else:
+                _covered_startup(raw, source, stop, period, clock_start if clock == "ramp" else None)
             violations += check_plot(raw, found, source)
     return violations
 
 
+def _plots(path):
+    """(plot, its name for the listing) of each plot of a raw file; RatingsError if it can't be read."""
+    try:
+        plots = load_plots(path)
+    except RawError as error:
+        raise RatingsError(str(error)) from None
+    return [(raw, str(Path(path).name) + (f" plot {index}" if len(plots) > 1 else "")) for index, raw in enumerate(plots)]
+
+
 def _covered(raw, source, stop, period):
     """RatingsError unless the transient runs from 0 s to stop, over whole clock periods, with no gap."""
+    _reaches(raw, source, stop, period)
+    whole = math.floor(stop / period * (1 + 1e-9))
+    if whole < 1:
+        raise RatingsError(f"{source}: the stop time {stop:.6g} s holds no whole clock period of {period:.6g} s")
+    _steps(raw.time, source, MAX_STEP_SHARE * period, "a tenth of the clock period")
+
+
+def _reaches(raw, source, stop, period):
     try:
         check_stop(raw, stop)
     except RawError as error:
         raise RatingsError(str(error)) from None
-    time = raw.time
-    if time[0] > 1e-6 * period:
-        raise RatingsError(f"{source}: the transient starts at {time[0]:.6g} s, after the first clock cycle (0 s)")
-    whole = math.floor(stop / period * (1 + 1e-9))
-    if whole < 1:
-        raise RatingsError(f"{source}: the stop time {stop:.6g} s holds no whole clock period of {period:.6g} s")
+    if raw.time[0] > 1e-6 * period:
+        raise RatingsError(f"{source}: the transient starts at {raw.time[0]:.6g} s, after the first clock cycle (0 s)")
+
+
+def _steps(time, source, bound, what, where=""):
+    if len(time) < 2:
+        return
     step = float(np.max(np.diff(time)))
-    if step > MAX_STEP_SHARE * period:
-        raise RatingsError(f"{source}: a time step of {step:.4g} s is longer than a tenth of the clock period ({period:.4g} s); "
+    if step > bound * (1 + 1e-9):
+        raise RatingsError(f"{source}: a time step of {step:.4g} s{where} is longer than {what} ({bound:.4g} s); "
                            "give the transient a smaller maximum step")
+
+
+def _covered_startup(raw, source, stop, period, clock_start):
+    """The rule for a run whose clock is stopped at first (a supply ramp) or throughout (the unbiased
+    state): RatingsError unless the transient runs from 0 s to stop; every step taken while the clock
+    is stopped (before clock_start, or everywhere when clock_start is None) is at most
+    MAX_STOPPED_STEP; and, when the clock starts, it starts before stop, at least
+    MIN_CLOCKED_PERIODS whole clock periods lie between clock_start and stop, and from clock_start on
+    no step is longer than a tenth of the clock period (the rule of a running clock)."""
+    _reaches(raw, source, stop, period)
+    time = raw.time
+    if clock_start is None:
+        _steps(time, source, MAX_STOPPED_STEP, "the bound with the clock stopped")
+        return
+    if not 0 <= clock_start < stop:
+        raise RatingsError(f"{source}: the clock starts at {clock_start:.6g} s, not within the run (0 to {stop:.6g} s)")
+    whole = math.floor((stop - clock_start) / period * (1 + 1e-9))
+    if whole < MIN_CLOCKED_PERIODS:
+        raise RatingsError(f"{source}: {whole} whole clock periods of {period:.6g} s between the clock's start "
+                           f"({clock_start:.6g} s) and the stop time ({stop:.6g} s); the rule asks for {MIN_CLOCKED_PERIODS}")
+    split = int(np.searchsorted(time, clock_start * (1 - 1e-12), side="left"))  # first point at or after the start
+    _steps(time[: split + 1], source, MAX_STOPPED_STEP, "the bound with the clock stopped", " before the clock starts")
+    _steps(time[split:], source, MAX_STEP_SHARE * period, "a tenth of the clock period", " after the clock starts")
 
 
 def check_plot(raw, found, source=""):
@@ -412,23 +498,125 @@ def check_plot(raw, found, source=""):
     return violations
 
 
+# ---------------------------------------------------------------- margins printed (review of the first chain, C5)
+
+@dataclass(frozen=True)
+class Margin:
+    figure: str     # printed name
+    worst: str      # "min" or "max": the figure is the lowest or the highest value over the runs
+    subckt: str     # the subcircuit whose devices or ports give the waves
+    items: tuple    # local device names (with terminals) or port names
+    terminals: str  # "d", "s": a device terminal against ground; "s-d": source minus drain; "port": a port node
+    about: str
+
+
+MARGINS = (
+    Margin("ls_vsd_min_V", "min", "level_shift", ("xms",), "s-d",
+           "the level shifters' hv pMOS sources: VSD (budget 0.4 V)"),
+    Margin("m5_drain_max_V", "max", "fe_buffer", ("xm5p", "xm5n"), "d",
+           "M5's drain, its junction against the bulk at ground (lv rating 1.6 V)"),
+    Margin("out_min_V", "min", "fe_buffer", ("xm4p", "xm4n"), "s",
+           "the buffer's outputs, M3a's drain (saturated down to 0.35 V)"),
+    Margin("top_min_V", "min", "th_lanes", ("topa_p", "topa_n", "topb_p", "topb_n"), "port",
+           "the top plates, ports of th_lanes (they survive extraction)"),
+)
+
+
+def margins(netlist, raws, start=None):
+    """[(Margin, value, where)] over every plot of every raw file from start (s) on: each MARGINS
+    figure's lowest or highest value, and the node or device, time and file of it. start defaults to
+    one clock period after the clock's first edge (params tclk0, 0 without it, and tclk): the first
+    period after the operating point charges the bootstrap capacitors (design note start-up-samples),
+    a state of the bench, not of the product, which the ramp bench covers from power-up; the rating
+    count (check) still covers every point. RatingsError when the netlist lacks an item of a figure
+    (a figure that can't be read is never left out), a raw file lacks a node, or no point is left.
+    The raw files are checked as check() checks them; call check() first."""
+    deck = read_deck(netlist)
+    found, placed = _flatten(deck)
+    if start is None:
+        if "tclk" not in deck.params:
+            raise RatingsError(f"{netlist} has no param tclk; give the time the margins start from")
+        start = (value(deck.params["tclk0"], deck.params) if "tclk0" in deck.params else 0.0) + _period(deck)
+    results = []
+    for margin in MARGINS:
+        waves = []  # (label, node, minus node or None)
+        for instance in (one for one in placed if one.subckt == margin.subckt):
+            if margin.terminals == "port":
+                for port in margin.items:
+                    if port not in instance.ports:
+                        raise RatingsError(f"{margin.figure}: {instance.name} ({margin.subckt}) has no port {port}")
+                    waves.append((f"{port} of {instance.name}", instance.ports[port], None))
+        for device in (one for one in found if one.parent == margin.subckt and one.local in margin.items):
+            d, _, s, _ = device.nodes
+            wave = {"d": (d, None), "s": (s, None), "s-d": (s, d)}[margin.terminals]
+            waves.append((device.name, *wave))
+        count = sum(one.subckt == margin.subckt for one in placed)
+        if not count or len(waves) != count * len(margin.items):
+            raise RatingsError(f"{margin.figure}: {netlist} does not hold {', '.join(margin.items)} in each instance of "
+                               f"{margin.subckt} ({len(waves)} found in {count} instances)")
+        best = None
+        for path in raws:
+            for raw, source in _plots(path):
+                kept = raw.time >= start * (1 - 1e-12)
+                if not np.any(kept):
+                    raise RatingsError(f"{source}: no point from {start:.6g} s on, where the margins start")
+                for label, plus, minus in waves:
+                    wave = (_node(raw, plus, source) - (0 if minus is None else _node(raw, minus, source)))[kept]
+                    index = int(np.argmin(wave) if margin.worst == "min" else np.argmax(wave))
+                    candidate = (float(wave[index]), f"{label} at {raw.time[kept][index] * 1e9:.4f} ns in {source}")
+                    if best is None or (candidate[0] < best[0] if margin.worst == "min" else candidate[0] > best[0]):
+                        best = candidate
+        results.append((margin, *best))
+    return results
+
+
+def _node(raw, node, source):
+    if node == "0":
+        return np.zeros_like(raw.time)
+    try:
+        return raw[node]
+    except RawError:
+        raise RatingsError(f"{source or raw.path}: node {node} is not in the raw file; save every node") from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.ratings", description="Device-rating check of a transient with every node saved.")
-    parser.add_argument("--raw", nargs="+", default=["soa.raw"], help="raw files of the biased runs (default soa.raw); the counts add")
-    parser.add_argument("--unbiased", nargs="+", default=[], help="raw files of the unbiased state, counted as violations_unbiased")
+    parser.add_argument("--raw", nargs="+", help="raw files of the biased runs, clock running from 0 s (default soa.raw, "
+                        "or none with --ramp or --stopped); the counts add")
+    parser.add_argument("--unbiased", nargs="+", default=[], help="raw files of the unbiased state under the biased runs' rule, counted as violations_unbiased")
+    parser.add_argument("--ramp", nargs="+", default=[], help="raw files of supply ramps (clock stopped until --clock-start), counted in violations_startup")
+    parser.add_argument("--stopped", nargs="+", default=[], help="raw files with the clock stopped throughout (the unbiased state), counted in violations_startup")
+    parser.add_argument("--margins", action="store_true", help="also print the MARGINS figures over the --raw files")
+    parser.add_argument("--margins-from", type=float, help="the time the margins start from (default: one clock period after param tclk0)")
     parser.add_argument("--netlist", default="run.sp", help="the simulated netlist (default run.sp)")
     parser.add_argument("--period", type=float, help="clock period in seconds (default: param tclk of the netlist)")
     parser.add_argument("--stop", type=float, help="stop time in seconds of the biased runs (default: the netlist's transient)")
-    parser.add_argument("--unbiased-stop", type=float, help="stop time in seconds of the unbiased runs (default: as --stop)")
+    parser.add_argument("--unbiased-stop", type=float, help="stop time in seconds of the unbiased and start-up runs (default: as --stop)")
+    parser.add_argument("--clock-start", type=float, help="the time the clock starts in the --ramp runs (default: param tckon of the netlist)")
     parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR, else the current folder)")
     args = parser.parse_args(argv)
     folder = Path(args.dir or os.environ.get("SIGNOFF_DIR") or ".")
     netlist = folder / args.netlist
-    states = [("violations", args.raw, args.stop)]
-    if args.unbiased:
-        states.append(("violations_unbiased", args.unbiased, args.unbiased_stop or args.stop))
+    startup = bool(args.ramp or args.stopped)
+    raws = args.raw if args.raw is not None else [] if startup else ["soa.raw"]
+    if args.margins and not raws:
+        parser.error("--margins reads the --raw files: give them")
     try:
-        results = [(figure, check(netlist, [folder / name for name in names], stop, args.period)) for figure, names, stop in states]
+        results = []
+        if raws:
+            results.append(("violations", check(netlist, [folder / name for name in raws], args.stop, args.period)))
+        if args.unbiased:
+            results.append(("violations_unbiased", check(netlist, [folder / name for name in args.unbiased],
+                                                         args.unbiased_stop or args.stop, args.period)))
+        if startup:
+            stop = args.unbiased_stop or args.stop
+            found = []
+            if args.ramp:
+                found += check(netlist, [folder / name for name in args.ramp], stop, args.period, "ramp", args.clock_start)
+            if args.stopped:
+                found += check(netlist, [folder / name for name in args.stopped], stop, args.period, "stopped")
+            results.append(("violations_startup", found))
+        printed = margins(netlist, [folder / name for name in raws], args.margins_from) if args.margins else []
     except RatingsError as error:
         print(f"measure.ratings: {error}", file=sys.stderr)
         return 1
@@ -437,6 +625,9 @@ def main(argv=None):
         print(f"{figure} = {len(violations)}")
         for violation in violations:
             print("  " + violation.line())
+    for margin, worst, where in printed:
+        print(f"{margin.figure} = {worst:.4f}")
+        print(f"  {margin.worst} {worst:+.4f} V: {where} ({margin.about})")
     return 0
 
 
