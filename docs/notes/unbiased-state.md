@@ -42,4 +42,7 @@ crossings, vdd33 first and vdd12 first over 1 us each, ibias over 100 ns at 2.01
 buffer's closest approach was M6's VDS 2.57 V (rating 3.0 V) at the end of the standby's fade, vdd12
 first, and M5's drain 1.24 V when ibias arrived. The soa bench's rating count and its printed
 margins at ss_cold, and the cmfb, buffer and noise benches at tt and ss_cold, are unchanged by
-the fix (figures in the hand-back report of this change).
+the fix (`signoff sim` of each, one corner at a time, before and after on the same tree): cmfb PM
+80.15 / 84.47 deg before, 80.07 / 84.40 deg after (tt / ss_cold), UGB 3.02 / 2.84 MHz both; buffer
+deviation 0.153 / 1.682 mV and noise 204.3 / 178.4 uV, identical; soa 0 violations and the margins
+at ss_cold (LS source VSD 0.331 V, M5's drain 1.483 V, output 0.374 V, top plates 0.051 V) identical.
