@@ -13,10 +13,17 @@ XSp1 inp bp phi1 phi1b vdd12 vss bootstrap_sw
 XSp2 inp bp phi1 phi1b vdd12 vss bootstrap_sw
 XSn1 inn bn phi1 phi1b vdd12 vss bootstrap_sw
 XSn2 inn bn phi1 phi1b vdd12 vss bootstrap_sw
-* sampling capacitors 0.5 pF each (stand for the SAR DAC): 18.2 um square cmim,
-* 331 um2 x 1.5 fF/um2 + 2.9 fF perimeter = 0.50 pF; cmim top plate = lane top plate
-XCp topp bp cap_cmim w=18.2u l=18.2u
-XCn topn bn cap_cmim w=18.2u l=18.2u
+* sampling capacitors 0.5 pF each (stand for the SAR DAC), each four parallel 9.07 um square cmim
+* units, as drawn in the common-centroid array of th_lanes (layout/th_lanes.py):
+* 4 x (82.3 um2 x 1.5 fF/um2 + 36.3 um x 40 aF/um) = 0.499 pF; cmim top plate = lane top plate
+XCp1 topp bp cap_cmim w=9.07u l=9.07u
+XCp2 topp bp cap_cmim w=9.07u l=9.07u
+XCp3 topp bp cap_cmim w=9.07u l=9.07u
+XCp4 topp bp cap_cmim w=9.07u l=9.07u
+XCn1 topn bn cap_cmim w=9.07u l=9.07u
+XCn2 topn bn cap_cmim w=9.07u l=9.07u
+XCn3 topn bn cap_cmim w=9.07u l=9.07u
+XCn4 topn bn cap_cmim w=9.07u l=9.07u
 * top-plate switches to vcm on the early phase, one unit each (the smallest that meets 40 ohm);
 * clock-boosted (boost_sw): the gate sits at about 1.5 VDD whatever the signal, so their charge is
 * common mode, and the booster draws its charge from the 1.2 V rail, not from vcm

@@ -16,6 +16,8 @@ which voids the run.
 
     python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3
     python3 -m measure.held bw       f3db_GHz from the held amplitudes of the deck's tones (params tone_f<i>, tone_a)
+    python3 -m measure.held lanebw   the same for the lanes alone (benches/lanebw.sp): no buffer, so the low
+                                     tone's held gain is anchored to LANE_GAIN, Cs/(Cs + Ctop), not EXPECTED_GAIN
     python3 -m measure.held offset   lane_mV = mean held A - mean held B (zero input)
     python3 -m measure.held kick     kick_mV: the largest change of a held lane when the other lane switches
 """
@@ -35,6 +37,9 @@ READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
 EXPECTED_GAIN = 0.80          # held differential over pin differential: buffer 0.84 x Cs/(Cs + Ctop) 0.95
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
+LANE_GAIN = 0.86              # held differential over the lanes' input differential, no buffer: Cs/(Cs + Ctop) with
+                              # Cs 0.5 pF and the drawn top plate's 80 fF (the top switch's junction and wiring, from
+                              # the extraction: docs/notes/th-lanes-layout.md), 0.5/0.58 = 0.862
 LANES = {"a": ("topa_p", "topa_n", "xdut.phia2"), "b": ("topb_p", "topb_n", "xdut.phib2")}
 
 
@@ -117,8 +122,9 @@ def sfdr(folder, lanes="ab"):
     return figures
 
 
-def bandwidth(folder):
-    """-3 dB frequency of the held response, from the deck's tones tone_f0 (the lowest) .. tone_f<n>."""
+def bandwidth(folder, expected=EXPECTED_GAIN):
+    """-3 dB frequency of the held response, from the deck's tones tone_f0 (the lowest) .. tone_f<n>;
+    the lowest tone's held gain must lie within BW_ANCHOR_DB of `expected`."""
     numbers, raw = _chain(folder)
     tclk, tskip, nsamp, tone_a, vdd = need(numbers, "tclk", "tskip", "nsamp", "tone_a", "vdd")
     n = int(nsamp)
@@ -138,10 +144,10 @@ def bandwidth(folder):
         _, values = held(raw, lane, tskip, n, vdd)
         x = np.fft.rfft(values - values.mean())
         gains = np.array([2 * abs(x[b]) / n / (2 * tone_a) for b in bins])
-        low = 20 * np.log10(gains[0] / EXPECTED_GAIN)
+        low = 20 * np.log10(gains[0] / expected)
         if abs(low) > BW_ANCHOR_DB:
             raise HeldError(f"lane {lane.upper()}: the low tone's held gain {gains[0]:.3f} is {low:+.2f} dB from the "
-                            f"expected {EXPECTED_GAIN:g} (anchor +/-{BW_ANCHOR_DB:g} dB)")
+                            f"expected {expected:g} (anchor +/-{BW_ANCHOR_DB:g} dB)")
         rel = 20 * np.log10(gains / gains[0])
         figures[f"f3db_{lane}_GHz"] = _crossing(np.array(tones), rel) / 1e9
         figures[f"gain_{lane}"] = gains[0]
@@ -212,7 +218,7 @@ def kick(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.held", description=__doc__.split("\n")[0])
-    parser.add_argument("what", choices=["sfdr", "bw", "offset", "kick"])
+    parser.add_argument("what", choices=["sfdr", "bw", "lanebw", "offset", "kick"])
     parser.add_argument("--lane", choices=["a", "b", "both"], default="both")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
@@ -221,6 +227,8 @@ def main(argv=None):
             figures = sfdr(args.folder, "ab" if args.lane == "both" else args.lane)
         elif args.what == "bw":
             figures = bandwidth(args.folder)
+        elif args.what == "lanebw":
+            figures = bandwidth(args.folder, expected=LANE_GAIN)
         elif args.what == "offset":
             figures = offset(args.folder)
         else:

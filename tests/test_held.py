@@ -121,3 +121,57 @@ def test_kick_fails_a_lane_dead_in_both_chains(tmp_path):
     kick_case(tmp_path, "dc_pos", gain_a=0.03, name="tone")
     with pytest.raises(held.HeldError, match="lane A .*not sampling"):
         held.kick(tmp_path)
+
+
+# ---- lanebw: the lanes alone (benches/lanebw.sp), held tones anchored to Cs/(Cs + Ctop), no buffer
+BW_TONES = [4, 25, 61, 98, 122, 162, 198, 245, 302, 363, 486]       # cycles in 31 samples, as benches/lanebw.sp
+BW_NSAMP = 31
+
+
+def bw_deck(folder):
+    tones = " ".join(f"tone_f{i}={j * 250e6 / BW_NSAMP!r}" for i, j in enumerate(BW_TONES))
+    (folder / "run.sp").write_text(
+        "* synthetic lanes-alone bandwidth run\n"
+        f".param tclk={TCLK} tclk0=1n nsamp={BW_NSAMP} tskip=13e-9 tone_a=0.01\n"
+        f".param {tones}\n"
+        f".param vdd={VDD}\n"
+        ".control\n"
+        f"tran 2p {STOP}\n"
+        ".endc\n")
+
+
+def bw_chain(folder, gain, f3db):
+    """chain.raw whose lanes hold -gain x |H(f)| x each tone, H a single pole at f3db."""
+    t = np.arange(0, STOP + 1e-15, 5e-12)
+    freqs = [j * 250e6 / BW_NSAMP for j in BW_TONES]
+
+    def phase2(offset):
+        cycle = np.mod(t - offset, TCLK)
+        return np.where((cycle > 0.1e-9) & (cycle < TCLK / 2), VDD, 0.0)
+
+    def top(offset):
+        edges = offset + TCLK * np.floor((t - offset) / TCLK)
+        return -gain * sum(2 * 0.01 * np.sin(2 * np.pi * f * edges) / np.sqrt(1 + (f / f3db) ** 2) for f in freqs)
+
+    ta, tb = 1e-9, 3e-9
+    write_raw(folder / "chain.raw", {"time": t,
+                                     "v(topa_p)": 0.6 + top(ta) / 2, "v(topa_n)": 0.6 - top(ta) / 2,
+                                     "v(topb_p)": 0.6 + top(tb) / 2, "v(topb_n)": 0.6 - top(tb) / 2,
+                                     "v(xdut.phia2)": phase2(ta), "v(xdut.phib2)": phase2(tb)})
+
+
+def test_lanebw_reads_the_pole_of_the_lanes_alone(tmp_path):
+    bw_deck(tmp_path)
+    bw_chain(tmp_path, gain=0.86, f3db=2.0e9)
+    figures = held.bandwidth(tmp_path, expected=held.LANE_GAIN)
+    assert figures["f3db_GHz"] == pytest.approx(2.0, rel=0.05)
+    assert figures["gain_a"] == pytest.approx(0.86, rel=0.01)
+    assert held.main(["lanebw", "--folder", str(tmp_path)]) == 0
+
+
+def test_lanebw_anchor_refuses_the_chain_gain(tmp_path):
+    # a held gain of 0.6 (a lane losing charge) is 3.1 dB off Cs/(Cs + Ctop): the run is void
+    bw_deck(tmp_path)
+    bw_chain(tmp_path, gain=0.6, f3db=2.0e9)
+    with pytest.raises(held.HeldError, match="expected 0.86"):
+        held.bandwidth(tmp_path, expected=held.LANE_GAIN)
