@@ -1,6 +1,7 @@
 * sampler_lane: one bottom-plate sampling lane (pseudo-differential).
 * Track (phi1, phi1e high): bottom plates bp/bn follow inp/inn, top plates held at vcm.
-* Sample: phi1e falls first (top plates float: the sampling instant), then phi1.
+* Sample: phi1eb rises first and turns the top-plate switches off (top plates float: the sampling
+* instant; boost_sw turns off on its ckb), phi1e falls with it, then phi1.
 * Hold (phi2 high): both bottom plates to vbh, a 0.6 V level that th_lanes makes from the 1.2 V
 * rail, so their difference is 0 and their common mode is defined; the top-plate difference is
 * -(V(inp)-V(inn)) x Cs/(Cs+Ctop) at the sampling instant.

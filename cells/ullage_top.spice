@@ -5,22 +5,32 @@
 * drives them from the two clkgen instances, and the kick bench's reference chains drive one lane
 * from a clkgen and tie the other to hold, so the chain under test and its references share one
 * wiring (design review of the first chain, C4).
-* Estimated wire loads (until th_lanes is drawn): 60 fF on each buffer output (the run to both lanes)
-* and 20 fF on each lane's phi1, phi1e and phi2 line (clkgen to lane); they stand in the schematic only.
+* Wire loads: th_lanes is drawn, and its extraction carries the buffer-output trunk to both lanes'
+* bottom-plate switches and each phase line from its port to its switches (layout/th_lanes.py). What
+* stays here are estimates of the wires outside the drawn cell: 20 fF on each buffer output, the run
+* from fe_buffer's follower sources to th_lanes' inp/inn ports (about 100 um of Metal3/Metal4 at
+* some 0.2 fF/um, the blocks side by side), and 20 fF on each of the twelve phase lines, clkgen to
+* th_lanes' port (the same length); the clk and skew benches load the phases alike.
 .subckt ullage_chain inp inn ibias topa_p topa_n topb_p topb_n vcm
 + phia1 phia1b phia1e phia1eb phia2 phia2b phib1 phib1b phib1e phib1eb phib2 phib2b vdd33 vdd12 vss
 xbuf inp inn outp outn vcm ctl ibias vdd33 vdd12 vss fe_buffer
 xcm outp outn vcm ctl ibias vdd12 vss cmfb
 xlanes outp outn topa_p topa_n topb_p topb_n vcm
 + phia1 phia1b phia1e phia1eb phia2 phia2b phib1 phib1b phib1e phib1eb phib2 phib2b vdd12 vss th_lanes
-cwop outp vss 60f
-cwon outn vss 60f
+cwop outp vss 20f
+cwon outn vss 20f
 cwa1 phia1 vss 20f
-cwa2 phia1e vss 20f
-cwa3 phia2 vss 20f
+cwa1b phia1b vss 20f
+cwa1e phia1e vss 20f
+cwa1eb phia1eb vss 20f
+cwa2 phia2 vss 20f
+cwa2b phia2b vss 20f
 cwb1 phib1 vss 20f
-cwb2 phib1e vss 20f
-cwb3 phib2 vss 20f
+cwb1b phib1b vss 20f
+cwb1e phib1e vss 20f
+cwb1eb phib1eb vss 20f
+cwb2 phib2 vss 20f
+cwb2b phib2b vss 20f
 .ends ullage_chain
 
 .subckt ullage_top inp inn clkp clkn ibias topa_p topa_n topb_p topb_n vcm vdd33 vdd12 vss
