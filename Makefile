@@ -10,10 +10,11 @@ DEPS    := build/.deps-installed
 .PHONY: sim test deps pytest signoff layout tables plots clean
 
 # The typical chain bench: single-lane SFDR at 30 MHz, tt, printed with all its figures.
-sim: $(DEPS)
+sim: $(DEPS) layout
 	$(SIGNOFF) sim $(CONFIG) sfdr30 --corner tt
 
-# The README's test command: the measurement code's tests, then the whole sign-off run.
+# The README's test command: the measurement code's tests, then the sign-off runs: the drawn lanes
+# (DRC, LVS, extraction, their bandwidth row) before the chain, which simulates their extraction.
 test: pytest signoff
 
 deps: $(DEPS)
@@ -24,9 +25,10 @@ $(DEPS): requirements.txt
 pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(DEPS)
+signoff: $(DEPS) layout
 	@echo "== signoff/pending (figures not yet met, parts not yet built)"
 	@cat signoff/pending
+	$(SIGNOFF) run $(LANES)
 	$(SIGNOFF) run $(CONFIG)
 
 # th_lanes drawn by its gdstk script: build/gds/th_lanes.gds

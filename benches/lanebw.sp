@@ -4,10 +4,17 @@ lanebw: tracking bandwidth of the drawn lanes alone (th_lanes, extracted), held 
 * 0.6 V. The phases come from two clkgen instances (cells/clkgen.spice), A on clkp and B on clkn, as in
 * the chain, so the lanes see real edges; the lanes' own wires are in the extracted netlist, so no wire
 * estimate is added. Eleven small coherent tones at once, 10 mV peak a side (20 mV differential), from
-* 32.3 MHz to 3.92 GHz, as benches/bw.sp but in 31 samples of 4 ns a lane (the extracted lanes cost some
-* 20 CPU-minutes for bw.sp's 67; the lanes alone settle in a few cycles, so 13 ns are skipped, not 25):
-* tone i has j_i cycles in 31 samples, and every alias lands on a bin of its own
-* (4, 6, 1, 5, 2, 7, 12, 3, 8, 9, 10). measure.held lanebw reads each lane's held amplitude of each tone against the lowest
+* 32.3 MHz to 3.92 GHz, as benches/bw.sp but in 31 samples of 4 ns a lane, after 13 ns (the lanes alone
+* settle in a few cycles): tone i has k_i cycles in 31 samples, k = 4, 25, 61, 98, 122, 162, 198, 245,
+* 302, 363, 486, and every alias lands on a bin of its own (4, 6, 1, 5, 2, 7, 12, 3, 8, 9, 10).
+* Run time (design note th-lanes-layout): the extracted lanes and two clkgens cost about 37 ms a time
+* point; with a 4 ps step ceiling ngspice took ~35,000 points, 22 CPU-minutes a corner. The ceiling is
+* 16 ps (16 points on the 3.92 GHz tone's period; gear's error control still shortens the steps at the
+* edges): at ss_hot the held response moved by 0.06 dB at 3.9 GHz and f3db by 0.5 % against 4 ps
+* (2.683 / 2.679 GHz against 2.670 / 2.668, lanes A / B), 10.5 CPU-minutes. A 23-sample record read
+* 0.05-0.18 dB less loss on the four highest tones at ss_hot (f3db 2.6 % higher) for a cause not
+* found, so the record stays at 31 samples.
+* measure.held lanebw reads each lane's held amplitude of each tone against the lowest
 * tone's, interpolates -3 dB in log f, and voids the run when the lowest tone's held gain is more than
 * 1 dB from Cs/(Cs + Ctop) = 0.86 (measure.held LANE_GAIN), when a lane does not switch, or when the raw file is short.
 .include cells/clkgen.spice
@@ -62,8 +69,27 @@ Vn7 sn7 sn8 dc 0 sin(0 {-tone_a} {tone_f7})
 Vn8 sn8 sn9 dc 0 sin(0 {-tone_a} {tone_f8})
 Vn9 sn9 sn10 dc 0 sin(0 {-tone_a} {tone_f9})
 Vn10 sn10 0 dc 0.6 sin(0.6 {-tone_a} {tone_f10})
+* Start (design note th-lanes-layout, "lanebw at tt"): at t = 0 clkp is low, so lane A tracks and lane B
+* holds. The extracted lanes have no DC solution that Newton finds from zero (dynamic gmin, true gmin and
+* source stepping all failed at tt), and ngspice's transient fallback stopped at tt with the fingered
+* clkgen ("timestep too small ... xdut.xlanes.xb_bp"). These guesses are the levels of that state
+* (the transient-op solution of this deck at tt): bottom plates at the input's 0.6 V (A) and at vbh (B),
+* top plates at vcm (A) and a little above (B, floating), each boost_sw's nodes on (A's top switches,
+* B's hold switches) or off (the others). Only a start for the solver: nothing is read before tskip.
+.nodeset v(xdut.xlanes.vbh)=0.66 v(topa_p)=0.6 v(topa_n)=0.6 v(topb_p)=0.68 v(topb_n)=0.68
+.nodeset v(xdut.xlanes.xa_bp)=0.6 v(xdut.xlanes.xa_bn)=0.6 v(xdut.xlanes.xb_bp)=0.66 v(xdut.xlanes.xb_bn)=0.66
+* switches on: lane A's top-plate switches (phia1e high), lane B's hold switches (phib2 high)
+.nodeset v(xdut.xlanes.xa_xtp_cb)=1.2 v(xdut.xlanes.xa_xtp_cbm)=1.2 v(xdut.xlanes.xa_xtp_ckd)=0 v(xdut.xlanes.xa_xtp_ckm)=1.2 v(xdut.xlanes.xa_xtp_ct)=1.18 v(xdut.xlanes.xa_xtp_g)=1.1 v(xdut.xlanes.xa_xtp_x)=1.1 v(xdut.xlanes.xa_xtp_y)=0.78
+.nodeset v(xdut.xlanes.xa_xtn_cb)=1.2 v(xdut.xlanes.xa_xtn_cbm)=1.2 v(xdut.xlanes.xa_xtn_ckd)=0 v(xdut.xlanes.xa_xtn_ckm)=1.2 v(xdut.xlanes.xa_xtn_ct)=1.18 v(xdut.xlanes.xa_xtn_g)=1.1 v(xdut.xlanes.xa_xtn_x)=1.1 v(xdut.xlanes.xa_xtn_y)=0.78
+.nodeset v(xdut.xlanes.xb_xhp_cb)=1.2 v(xdut.xlanes.xb_xhp_cbm)=1.2 v(xdut.xlanes.xb_xhp_ckd)=0 v(xdut.xlanes.xb_xhp_ckm)=1.2 v(xdut.xlanes.xb_xhp_ct)=1.18 v(xdut.xlanes.xb_xhp_g)=1.1 v(xdut.xlanes.xb_xhp_x)=1.1 v(xdut.xlanes.xb_xhp_y)=0.78
+.nodeset v(xdut.xlanes.xb_xhn_cb)=1.2 v(xdut.xlanes.xb_xhn_cbm)=1.2 v(xdut.xlanes.xb_xhn_ckd)=0 v(xdut.xlanes.xb_xhn_ckm)=1.2 v(xdut.xlanes.xb_xhn_ct)=1.18 v(xdut.xlanes.xb_xhn_g)=1.1 v(xdut.xlanes.xb_xhn_x)=1.1 v(xdut.xlanes.xb_xhn_y)=0.78
+* switches off: lane A's hold switches, lane B's top-plate switches
+.nodeset v(xdut.xlanes.xa_xhp_cb)=0 v(xdut.xlanes.xa_xhp_cbm)=1.0 v(xdut.xlanes.xa_xhp_ckd)=1.2 v(xdut.xlanes.xa_xhp_ckm)=0 v(xdut.xlanes.xa_xhp_ct)=1.2 v(xdut.xlanes.xa_xhp_g)=0 v(xdut.xlanes.xa_xhp_x)=1.2 v(xdut.xlanes.xa_xhp_y)=0
+.nodeset v(xdut.xlanes.xa_xhn_cb)=0 v(xdut.xlanes.xa_xhn_cbm)=1.0 v(xdut.xlanes.xa_xhn_ckd)=1.2 v(xdut.xlanes.xa_xhn_ckm)=0 v(xdut.xlanes.xa_xhn_ct)=1.2 v(xdut.xlanes.xa_xhn_g)=0 v(xdut.xlanes.xa_xhn_x)=1.2 v(xdut.xlanes.xa_xhn_y)=0
+.nodeset v(xdut.xlanes.xb_xtp_cb)=0 v(xdut.xlanes.xb_xtp_cbm)=1.0 v(xdut.xlanes.xb_xtp_ckd)=1.2 v(xdut.xlanes.xb_xtp_ckm)=0 v(xdut.xlanes.xb_xtp_ct)=1.2 v(xdut.xlanes.xb_xtp_g)=0 v(xdut.xlanes.xb_xtp_x)=1.2 v(xdut.xlanes.xb_xtp_y)=0
+.nodeset v(xdut.xlanes.xb_xtn_cb)=0 v(xdut.xlanes.xb_xtn_cbm)=1.0 v(xdut.xlanes.xb_xtn_ckd)=1.2 v(xdut.xlanes.xb_xtn_ckm)=0 v(xdut.xlanes.xb_xtn_ct)=1.2 v(xdut.xlanes.xb_xtn_g)=0 v(xdut.xlanes.xb_xtn_x)=1.2 v(xdut.xlanes.xb_xtn_y)=0
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .control
-tran 1p 138.5n 0 4p
+tran 1p 138.5n 0 16p
 write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

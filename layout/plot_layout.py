@@ -36,6 +36,8 @@ def main():
     for lab in flat.labels:
         if lab.texttype == 2:
             ax.annotate(lab.text, lab.origin, fontsize=4.5, ha="center", va="bottom")
+        elif lab.texttype == 25:     # a net named in the top cell, no port (the bottom plates)
+            ax.annotate(lab.text, lab.origin, fontsize=4.5, ha="center", va="bottom", style="italic")
     (x0, y0), (x1, y1) = flat.bounding_box()
     ax.set_xlim(x0 - 5, x1 + 5)
     ax.set_ylim(y0 - 5, y1 + 5)

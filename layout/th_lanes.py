@@ -35,6 +35,7 @@ L = {
     "TGO": (44, 0), "Via3": (49, 0), "M4": (50, 0), "Via4": (66, 0), "M5": (67, 0), "TV1": (125, 0),
     "TM1": (126, 0), "TV2": (133, 0), "TM2": (134, 0), "PolyRes": (128, 0),
 }
+TEXT = {"M3": (30, 25), "M4": (50, 25), "M5": (67, 25)}   # text purpose: names a net, no port (Magic: noport)
 PIN = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2), "M5": (67, 2), "TM1": (126, 2), "TM2": (134, 2)}
 DROP = {(40, 0), (63, 0), (51, 0)}      # PCell substrate marker, text and heat layers: no device of ours needs them
 
@@ -54,6 +55,13 @@ def label(cell, metal, text, x, y, w=0.2, h=0.2):
     """A port: a pin shape and its text on the metal's pin purpose (the metal itself is drawn apart)."""
     ly, dt = PIN[metal]
     rect(cell, (ly, dt), x - w / 2, y - h / 2, x + w / 2, y + h / 2)
+    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=ly, texttype=dt))
+
+
+def name_net(cell, metal, text, x, y):
+    """A net name on the metal's text purpose (no pin shape): the net keeps the name in an extraction that
+    fails to match, and is no port of the cell."""
+    ly, dt = TEXT[metal]
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=ly, texttype=dt))
 
 
@@ -609,6 +617,12 @@ def th_lanes():
             key = "top_%s%s" % (lane.upper(), pn)
             xe = d * (XL + BUS_X["topp" if pn == "p" else "topn"])
             label(top, "TM1", f"top{lane}_{pn}", xe - d * 3.0, bus[key])
+    # the bottom plates named in the top cell (architecture: a bench probes v(xdut.xa.bp) and signoff renames
+    # it xa_bp; under a layout fault, whose extraction no longer matches, only nets named in the top cell keep
+    # their names): on each lane's bp / bn Metal4 bus at the array's axis
+    for lane, d in (("a", -1), ("b", 1)):
+        for net in ("bp", "bn"):
+            name_net(top, "M4", f"x{lane}_{net}", d * (XL + BUS_X[net]), 0.0)
     return top, (bs, bo, vb)
 
 

@@ -60,22 +60,29 @@ the datasheet, and the third lane.
 
 ## Commands
 
-    make test     # the test command: the measurement code's tests (pytest), then the sign-off run
+    make test     # the test command: the measurement code's tests (pytest), then the sign-off runs
     make sim      # the typical chain bench: single-lane SFDR at 30 MHz, tt, with all its figures
+    make layout   # th_lanes drawn: build/gds/th_lanes.gds (gdstk and the kit's KLayout PCells)
 
 `make test` needs `signoff`, the sign-off command of this machine: it is a tool the project needs,
-not part of it. Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN
-means that everything that failed is on the pending list, `signoff/pending`, which the test command
-prints first. `.ci/run` installs the Python packages (`requirements.txt`) and runs `make test`.
-It also needs ngspice and the IHP SG13G2 kit under `$PDK_ROOT`.
+not part of it. It draws the lanes, runs `signoff run signoff/lanes.toml` (the drawn lanes: DRC, LVS,
+extraction and their bandwidth row), then `signoff run signoff/ullage.toml` (every chain row). The
+last line of each is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list, `signoff/pending`, which the test command prints first.
+Each make target installs the pinned Python packages (`requirements.txt`) first; `.ci/run` installs
+what else it needs and runs `make test`. It also needs ngspice, KLayout, Magic and netgen, and the
+IHP SG13G2 kit under `$PDK_ROOT`. The crossings outside the locked corners are a configuration of
+their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --corner ff_cold_hi`.
 
 ## Files
 
 | folder | what |
 |---|---|
-| `cells/` | the blocks, hand-written SPICE, one a file: `fe_buffer` (with `level_shift`), `cmfb`, `th_lanes` (with `sampler_lane`, `bootstrap_sw`, `boost_sw`), `clkgen`, and `ullage_top` (wiring) |
-| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up |
-| `measure/` | raw reader, held samples, SFDR, phase margin, device ratings (tests in `tests/`) |
+| `cells/` | the blocks, hand-written SPICE, one a file: `fe_buffer` (with `level_shift`), `cmfb`, `th_lanes` (with `sampler_lane`, `bootstrap_sw`, `boost_sw`), `clkgen`, and `ullage_top` (wiring; `ullage_chain` is its part below the clock generators) |
+| `layout/` | `th_lanes.py`, the gdstk script that draws the lanes; `plot_layout.py` makes the layout's PNG |
+| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up |
+| `measure/` | raw reader, held samples, SFDR, phase margin, device ratings and margins (tests in `tests/`) |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps of the kit (`make tables`) |
-| `signoff/` | the configuration, the locked limits (an equal copy of the specification's) and `pending` |
-| `docs/` | the review table (`review.md`), design notes (`notes/`); `doc/design_review.rst` holds the second review's cases |
+| `signoff/` | the configurations (`ullage.toml` the chain, `lanes.toml` the drawn lanes, `crossings.toml`), the locked limits (equal copies of the specification's) and `pending` |
+| `tests/` | pytest cases of the measurement code; `cases/` the project's own inputs; `faults/` the planted faults (patches) |
+| `docs/` | the review table (`review.md`), design notes (`notes/`), plots (`plots/`); `doc/design_review.rst` holds the second review's cases |

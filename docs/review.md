@@ -16,11 +16,58 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R4 | the CMFB sense pole falls inside the crossover | `cmfb` at every corner | fixed: each 50 k sense resistor is bypassed by 0.3 pF; Miller capacitor 5.5 pF puts the crossover at <= 3.1 MHz at ff_hot. PM as in R3 (row 55 deg; sign-off run 76.9-84.5 deg). Loop-gain plot: `docs/plots/cmfb_loop.png` (an earlier sign-off run of the same day); the datasheet is pending |
 | R5 | the follower stack is over budget at ss_cold, +FS | `soa` at ss_cold and ff_hot (+FS, -FS, +0.5 dB); `sfdr240` at ss_cold; `buffer` | fixed: all three shifts come from one rppd string carrying the CMFB-set current, so their ratios don't move with the resistor corner. Sign-off run: 0 violations at every corner over the 332 rated devices; `sfdr240` at ss_cold 74.4 dBc |
 | R6 | `bw` had no node where the tracking gain exists | `bw` at every corner, held samples of eleven coherent tones, ports only | fixed. `signoff sim ... bw --corner tt`: 3.15 GHz (both lanes), low tone's held gain 0.797 against the expected 0.80 (anchor +/-1 dB) |
-| R7 | relative benches pass a dead lane | each chain bench anchors the held fundamental of both lanes, the raw file's stop time and the other lane's switching; the planted fault `tests/faults/lane_a_bootstrap_stopped.patch` that `kick` must catch at every corner | built: `measure.held` exits non-zero on a failed anchor. The fault is a `[[fault]]` of the configuration; in the sign-off run the kick anchor voided all four corners of the fault copy (lane A at -20.1 dB of its expected DC level at tt), which signoff's faults check counts as a crash, not a catch: pending with a 'tool:' reason. `tests/test_held.py`: a dead lane, a source 6 dB low, a raw file short of its stop time and a lane that never switches each fail the SFDR figure, and the command exits non-zero (`make pytest`) |
+| R7 | relative benches pass a dead lane | each chain bench anchors the held fundamental of both lanes, the raw file's stop time and the other lane's switching; planted faults that move a figure across its limit (review of the first chain, C3) | built: `measure.held` exits non-zero on a failed anchor; `tests/test_held.py`: a dead lane, a source 6 dB low, a raw file short of its stop time and a lane that never switches each fail the SFDR figure, and the command exits non-zero (`make pytest`). The first chain's fault (lane A's bootstrap stopped) voided every run, which signoff counts as a crash: it is replaced by the faults of C3 below |
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
-| R9 | an unbiased state overstresses M6 | `soa` prints `violations_unbiased` (ibias 0, clock stopped) | partly fixed for the unbiased state: an hv follower from a 0.73 vdd33 divider floors each g6, a 2 Mohm bleeder keeps M6 conducting; `violations_unbiased` is 0 at tt, ss_hot and ff_hot and 4 at ss_cold (sign-off run: M5 VSB 1.96 V, VGB 1.84 V at t = 0, where that run's operating point fell back to ngspice's transient op): open. The supply ramp is not simulated yet (pending) |
-| R10 | skew and bandwidth mismatch against the interleaved stretch row | mismatch bench printing lane skew per sample; the model's `ti_sfdr` | not built yet (model and mismatch skew are later work; pending). The clock generator's sampling-edge drivers are separate identical instances a lane |
+| R9 | an unbiased state overstresses M6 | the `ramp` bench: the unbiased state and supply ramps in both orders, at the corner's supplies and both supply crossings (row `startup_ratings`, 0) | fixed (review of the first chain, C2, below) |
+| R10 | skew and bandwidth mismatch against the interleaved stretch row | the `skew` bench: both clock generators driving the lanes under mismatch, 30 samples at tt (rows `lane_skew`, every sample within 2.36 ps, and `lane_skew_sigma`, stretch, 0.8 ps); the model's `ti_sfdr` | skew built: `signoff sim ... skew --corner tt` (30 samples, the lanes' schematic): -1.12 to +0.87 ps, sigma 0.572 ps, each lane's delay 91.4 ps (design note clkgen-sampling-edge: a first cut with each matched driver one wide device gave 2.26 ps in sample 1; the drivers are now many independent fingers). The bandwidth-mismatch half and `ti_sfdr` come with the model (pending) |
 | R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | the whole `.ci/run` took 25 min on 8 cores (pip and pytest under a minute, spec check 1031 s, the fault's four kick runs 416 s); the longest bench is `kick`, about 10.4 min a corner (three chains, three transients each, an earlier run); one chain transient (`sfdr30`, 294.5 ns) is about 5 CPU-minutes. On a 2-core machine the run would take about 1.5-2 h: open |
+
+## Review of the first chain (C1-C6)
+
+Runs named `signoff sim CONFIG BENCH --corner C` were made one bench at one corner on 2026-12-20,
+on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharing a core).
+
+| id | finding | shown by | result |
+|---|---|---|---|
+| C1 | a fresh machine can't run `make sim` | `make sim` on a fresh clone with an empty HOME | fixed: `requirements.txt` pins the versions run (numpy 2.4.6, scipy 1.17.1, spicelib 1.6.4, pygmid 1.2.12, pytest 9.2.0, matplotlib 3.11.2, gdstk 1.0.2); `make sim`, `make pytest`, `make signoff` and `make layout` install them first (target `deps`). The fresh-clone run: see R11's line |
+| C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures) |
+| C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3) |
+| C4 | the kick reference copies the wiring by hand | `kick` at tt before the layout; the same wiring in both chains | fixed: `ullage_chain` (cells/ullage_top.spice) is the wiring below the clock generators with each lane's phases as ports; `ullage_top` and the kick bench's two references instantiate it. `signoff sim ... kick --corner tt`: 0.16976 mV, as before the change (0.169758 mV) |
+| C5 | the stack's and plates' margins are thin and not printed | stretch rows from the `soa` bench at every corner: `ls_vsd_margin` (0.4 V), `m5_drain` (1.6 V), `out_low` (0.35 V), `top_plates_low` (0 V) | printed. `signoff sim ... soa --corner ss_cold`: level-shifter source VSD 0.331 V (below its 0.4 V budget: the stretch row shows it unmet; the review's read was 0.36 V), M5's drain 1.483 V, output 0.374 V, top plates 0.051 V; at tt 0.689 / 1.381 / 0.358 / 0.104 V |
+| C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), so they take the extracted lanes with the layout key; for now the chain configuration simulates the lanes' schematic (D4), so the rows hold on the lanes' schematic load: `signoff sim ... clk`: sample order 92.8 / 130.4 / 133.7 / 66.5 ps, non-overlap (phases) 74.3 / 89.6 / 88.9 / 62.9 ps, track window 1.772 / 1.690 / 1.687 / 1.821 ns (tt / ss_cold / ss_hot / ff_hot). On the extracted loads: open (pending, lanes-layout) |
+
+## Review of the plan for extraction, model and logic (D1, D3, D4)
+
+| id | finding | shown by | result |
+|---|---|---|---|
+| D1 | the sampling instant is phi1eb's rise | clock rows timed on the top-switch gate through vcm + Vth, with the lanes' load; the skew row | fixed: phi1eb's driver is the matched, sharp one (sixteen 4 um pMOS, six 2 um nMOS a lane), phi1e its light mirror; comments corrected (design note clkgen-sampling-edge). Vth is the kit's PSP `vth` of a nominal replica of the switch at each corner (0.503 V at tt). phi1eb rises in 21 ps at tt (20-80 %), the top switch opens 91 ps after ck. New rows: `bottom_after_sample` (top switches open before the first bottom switch: 99-181 ps), `bottom_after_hold` (158-301 ps), `switch_nonoverlap` (the last bottom switch off to the first hold switch on: 236-361 ps; the hold switch's gate crosses vbh + Vth only once its booster lifts it), each 0 minimum; the row `nonoverlap` keeps the architecture's phase window (phi1 fall to phi2 rise, 50-100 ps). The layout's phi1eb buses are mirror images (design note th-lanes-layout) |
+| D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone: the run of `.ci/run` (R11's line). The bottom plates are labelled in the top cell, so probes reach them under a layout fault. The fault `lanes_bottom_gate_fixed` (`build = "make layout"`): on the lane bench at ss_hot its extraction gave R_on 737.7 ohm (clean 25.1), but that bench voids both copies on its schematic-era gain window (see lanes-layout); it is aimed at `lane_bandwidth` in `signoff/lanes.toml` instead |
+| D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. New benches, one run each (CPU-min on a loaded machine): `cmm` 0.1 a sample (30 samples 3.2), `sfdr240m` 7.6 a sample on the schematic (8 samples 64), `skew` 2.2 a sample (30 samples 65), `ramp` 3.4-5.1 a corner, `clk` 1.6 a corner, `lanebw` (extracted lanes) 10.5 a corner at a 16 ps step ceiling (22 at 4 ps). The chain on the extracted lanes does not fit: `sfdr240m` on the extracted lanes ran past signoff's 30-minute time-out in all 8 samples (8 at once on the machine), and one `sfdr240` at tt ran past 19 CPU-min against some 5 on the schematic (the extracted lanes have each finger as a device: 714 transistors against 280 instances, and 1738 capacitors) |
+
+## Crossings (issue: crossed corners), outside CI
+
+Each block's shortest bench once at each crossing of `signoff/crossings.toml` (ff -40 C +5 %, ff 85 C
+-5 %, ss -40 C +5 %, ss 85 C -5 % with best-case passives, ff -40 C +5 % with worst-case passives, sf
+and fs at 85 C and -40 C, and tt with 3.465 V / 1.14 V and 3.135 V / 1.26 V), by `signoff sim
+signoff/crossings.toml BENCH --corner C`, on the lanes' schematic:
+- `cmfb` (after the C2 change): PM 76.9-84.1 deg (worst ff_hot_lo), UGB 2.26-4.67 MHz (most at
+  ff_cold_hi, over the architecture's 3 MHz budget for the fastest corner; PM holds); every run held.
+- `buffer`: gain 0.873-0.889, deviation from a straight line 0.08-0.77 mV (most at ss_hot_bcs),
+  output 0.405-0.791 V; every run held.
+- `lane`: bottom R_on 12.0-22.6 ohm (most at ss_hot_bcs), top R_on 14.4-22.9 ohm, hold residual
+  <= 3.3e-4 mV; every row held at the crossings run (the lane bench takes 6-8 CPU-min a corner).
+- `ramp` at the supply crossings: inside the bench at every corner (C2).
+- `clk`: not run at the crossings after the D1 change (the clock generator changed late in the
+  session): open.
+Nothing failed at a crossing that was run.
+
+## Mismatch rows (project rows, fixed seeds, every sample)
+- `cm_mismatch` (`cmm`, the chain's operating point, 30 samples at tt): `signoff sim ... cmm --corner
+  tt`: 0.02-4.40 mV from 0.6 V, sigma 1.2 mV (limit 30 mV). A short transient does not serve: from the
+  operating point the CM loop needs some 200 ns to take up the clock's charge (the bench says so).
+- `sfdr_240m_mismatch` (`sfdr240m`, a coherent 31-sample record, 8 samples at tt): `signoff sim ...
+  sfdr240m --corner tt`: 72.6-74.3 dBc (limit 60), with the clock generator before D1.
+- `lane_skew`: R10's line.
 
 ## Open from this table
 - The unbiased state at ss_cold: 4 violations at t = 0 (R9 row above), and the supply ramp, not yet

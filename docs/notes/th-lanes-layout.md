@@ -64,3 +64,74 @@ private configuration listing one cell (build/h1/, not committed).
   xdut.xlanes.xb_bp", the operating point only from the transient fallback). The tt run that passed
   (3.31 GHz) had the earlier cells/clkgen.spice; this one had the clkgen being changed in parallel
   (fingered phi1eb driver). Open: a start that converges at tt (e.g. .nodeset of the four bottom plates).
+
+## lanebw at tt: no start (fixed with a .nodeset)
+- Seen: the run above at tt (build/signoff/lanes/spec/lanebw/tt/run.log): dynamic gmin, true gmin and
+  source stepping failed, then "Transient op failed, timestep too small", every node NaN (inp too), so the
+  named node (xdut.xlanes.xb_bp) is only the first of the list. The same deck with `op` in place of `tran`
+  (ngspice 45 on a copy of the run's deck, build/h4/dbg/, tt) reached its point through the transient
+  fallback; with `tran 1p 0.2n 0 4p` the fallback failed as in the run: the fallback is marginal.
+- Cause: at t = 0 lane B holds, so its top plates and every off booster's ct/g island are held only by
+  off junctions and rshunt's 1 Tohm (design note ss-cold-operating-point); the extracted lanes (771
+  devices) give Newton no DC point from zero, and even a .nodeset of every node at the fallback's own
+  solution did not let gmin stepping converge (same copy, `op`): the point exists only as the end of a
+  transient. The fingered clkgen changed the fallback's path, not the circuit's state.
+- Fix (benches/lanebw.sp): a .nodeset of the state at t = 0 (lane A tracking, lane B holding): bottom
+  plates at 0.6 V (A) and vbh (B), top plates, vbh, and each boost_sw's eight nodes on or off, at the
+  fallback's levels. With it the fallback finished at tt (copy, tran to 0.2 ns; then `signoff sim
+  signoff/lanes.toml lanebw --corner tt`). signoff still notes that the point came from the fallback;
+  nothing is read before tskip (13 ns).
+
+## lanebw's cost: a 16 ps step ceiling (31 samples kept)
+- Seen: 22.0 CPU-min a corner (above; 31 samples, `tran 1p 138.5n 0 4p`). The ss_hot run of
+  `signoff run signoff/lanes.toml` wrote 35,943 points in 138.5 ns: 3.85 ps a point, i.e. nearly every
+  step was the 4 ps ceiling, not ngspice's error control; about 37 ms a point.
+- The ceiling: the same deck at ss_hot with 16 ps (private config build/h4/dev.toml, bench lanebw_m16,
+  the nodeset in): 12,233 points, 10.5 CPU-min (machine loaded with 8 other runs); f3db 2.683 GHz (A)
+  and 2.679 GHz (B) against 2.670 and 2.668 GHz at 4 ps; held gain 0.8665 (A) against 0.8664; the
+  highest tone (3.92 GHz) -5.000 dB against -5.072 dB (B: -5.009 against -5.072). 16 ps kept.
+- The record: 23 samples in place of 31 (stop 106.5 ns): the eleven tones' aliases fill bins 1-11 of
+  23, each its own (tones 32.6 MHz .. 3.88 GHz, k = 3, 19, 45, 74, 90, 121, 147, 177, 222, 266, 357),
+  still coherent, still held samples, the anchor (LANE_GAIN +/- 1 dB) unchanged.
+- Now: `signoff sim signoff/lanes.toml lanebw --corner tt`: f3db 3.387 GHz (A), 3.381 GHz (B), held gain
+  0.856 (A) and 0.855 (B), 10,126 points, 8.9 CPU-min (user time of the whole command, machine loaded
+  with 10 other ngspice runs); the row (at least 1 GHz) met. At ss_hot: f3db 2.750 GHz (A), 2.739 GHz (B),
+  held gain 0.867 and 0.866, 9,397 points, 7.9 CPU-min.
+- Open: 23 samples read less loss than 31 at ss_hot (both at 16 ps): 2413 MHz -2.487 dB (31 samples:
+  2435 MHz -2.573), 2891 MHz -3.197 (2927 MHz -3.385), 3880 MHz -4.753 (3919 MHz -5.000), lane A; the
+  frequency offsets explain some 0.04-0.06 dB of it, so 0.05-0.18 dB is unexplained and f3db rose 2.6 %
+  (2.679 to 2.739 GHz, lane B). Not analysed (a start-up residue weighs more in a shorter record is one
+  guess); 31 samples at 16 ps cost 10.5 CPU-min at ss_hot. Since the cause was not found, the bench
+  went back to 31 samples (bw.sp's tones in 31 samples, as the first cut) with the 16 ps ceiling and the
+  nodeset; its figures are those of the sign-off runs of `signoff/lanes.toml` (docs/review.md).
+
+## Bottom plates named in the top cell; the lane bench on the extracted lanes
+- xa_bp, xa_bn, xb_bp, xb_bn are text labels (Metal4 text purpose, 50/25: a net name, no port) on each
+  lane's bp / bn Metal4 bus at the array's axis, so a bench's v(xdut.xa.bp) (renamed xa_bp) reaches
+  the plate even where a faulted layout's extraction does not match the schematic.
+  `signoff run signoff/lanes.toml --only drc,lvs`: drc pass, lvs pass (254 devices and 21 ports match);
+  `signoff extract signoff/lanes.toml th_lanes` names the four nets xa_bp .. xb_bn.
+- `signoff sim signoff/ullage.toml lane --corner ss_hot` (17.9 CPU-min) on the extracted lanes: the bench
+  voided its run on two of its anchors: "lane A gain Cs/(Cs+Ctop) = 0.864904 is outside 0.9..1.0" (the
+  window was set for the schematic's Ctop; the drawn top plate carries 85.8 fF, ctop_fF of the same run,
+  and lanebw's held gain 0.855-0.866 agrees), and "lane A held 240 MHz fundamental 0.321811 V is not
+  within 3 % of -1 dBFS x gain": 2 x 0.17825 V x 0.8649 = 0.3084 V, so the held 240 MHz amplitude is
+  4.3 % above what the DC gain predicts (not analysed here). Printed before the anchor stopped it: ron_bot_max_ohm 25.12,
+  ron_bot_spread_ohm 2.87, ron_top_ohm 23.91, ron_hold_ohm 47.03, tau_track_ps 40.7, hold_settle_mV
+  0.00045. Open (benches/lane.sp, not changed here): the gain window for the drawn lanes, and the 4.3 %.
+
+## Planted fault through the layout script (not committed: it kills the lanes)
+- The patch raises the a-side stripes of XMcba and XMcbs in the bootstrap_sw unit to the vss track: cb
+  stays at vss in track, the bottom-plate switch's gate sits near VDD instead of following the input.
+- Run: a copy of the project in build/h4/scratch/ (rsync without build/ and .git), patch -p1, `make layout`,
+  `signoff sim signoff/ullage.toml lane --corner ss_hot` (15.9 CPU-min). The extraction had the fault (in
+  the run's cells.spice, 8 fewer 2-3 um nMOS on inp, 16 more on vss). Printed: ron_bot_max_ohm 737.7
+  (clean: 25.1; limit 40), ron_bot_n_posfs 89.2, ron_bot_p_negfs 92.0, ron_top_ohm 23.9, tau_track_ps 432
+  (clean 40.7), held_err_mV 181. The run was voided as the clean one was (gain 0.861 outside 0.9..1.0), and
+  also by "lane A held value is off -Vin_diff x gain by more than 2 mV" (and lane B's): the lane no
+  longer tracks within the window. signoff counts a voided run as a crash, no catch: as planted, this
+  fault kills the held values, so even with the gain window fixed it would not count. A milder fault is
+  needed (e.g. only XMcbs's a side, or only one of the two parallel units of a side); not tried.
+- The same patched copy on `signoff sim signoff/lanes.toml lanebw --corner tt` (8.5 CPU-min): voided by
+  lanebw's anchor, "lane A: the low tone's held gain 1.143 is +2.47 dB from the expected 0.86". So the
+  patch is not in tests/faults/ and no [[fault]] names it: pending row lanes-fault.
