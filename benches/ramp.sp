@@ -14,9 +14,8 @@ ramp: device ratings (invariant 3) through power-up and with the bias absent (re
 *   ramp12_*.raw  the same with vdd12 first
 *   unb_*.raw     the unbiased state from its operating point: both supplies up, ibias 0, the
 *                 clock stopped throughout
-* Time steps: at most 5 ns with the clock stopped; from tckon the pulse source vpace puts a
-* breakpoint every tclk/20, so no step is longer than a tenth of the clock period once the clock
-* runs. measure.ratings checks both bounds on each raw file, that each run reaches tstop, and that
+* Time steps: at most 5 ns with the clock stopped; from tckon the pacer (vpace, below) keeps every
+* step well under a tenth of the clock period while the clock runs. measure.ratings checks both bounds on each raw file, that each run reaches tstop, and that
 * two whole periods follow tckon (its start-up rule).
 .include cells/ullage_top.spice
 .param tclk=4n tramp=1u tib=2.01u tckon=5.01u tstop=5.018u
@@ -33,9 +32,14 @@ Rsp sp inp 50
 Rsn sn inn 50
 Vckp clkp 0 pulse(0 {vdd*ckon} {tckon} 20p 20p {tclk/2-20p} {tclk})
 Vckn clkn 0 pulse(0 {vdd*ckon} {tckon+tclk/2} 20p 20p {tclk/2-20p} {tclk})
-* step pacer (not part of the circuit): a breakpoint every tclk/20 from tckon
-Vpace pace 0 pulse(0 1 {tckon} {tclk/20} {tclk/20} 0 {tclk/10})
-Rpace pace 0 1meg
+* step pacer (not part of the circuit): from tckon a 2.5 GHz sine charges 1 pF through 1 kohm, so
+* ngspice's error control on that capacitor's charge keeps every step a fraction of the sine's 400 ps
+* period while the clock runs. Breakpoints did not serve: a pulse source with one every tclk/20 (and
+* then tclk/40) left steps of 410-430 ps in the quiet last nanosecond of the runs at tt and ff_hot
+* (sign-off run of 593ced7), over the ratings check's tclk/10.
+Vpace pace 0 sin(0 1 {10/tclk} {tckon})
+Rpace pace pc 1k
+Cpace pc 0 1p
 .control
 * the corner's own supplies
 alterparam up=0

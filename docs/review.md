@@ -3,9 +3,10 @@
 The first review of the plan (design review, findings R1-R11) and what shows each one fixed: the
 test or run, and that run's result. Figures from `signoff run signoff/ullage.toml` name that run;
 figures from one bench at one corner name `signoff sim signoff/ullage.toml BENCH --corner C`. All
-runs are on the schematic (no block is drawn yet). "Sign-off run" below is the last one of 2026-12-19,
+runs of the R table are on the schematic. "Sign-off run" in the R table is the one of 2026-12-19,
 made by `.ci/run` on a clean clone of commit 223a725 (spec check 1031 s, planted fault 416 s, 8 cores);
-figures of an earlier run say so. The
+figures of an earlier run say so. The sign-off run of 2026-12-20 (`.ci/run` on a clean clone of
+593ced7) is named where it is cited. The
 second review's cases are in the second review's own document (`doc/design_review.rst`).
 
 | id | finding | shown by | result |
@@ -20,7 +21,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
 | R9 | an unbiased state overstresses M6 | the `ramp` bench: the unbiased state and supply ramps in both orders, at the corner's supplies and both supply crossings (row `startup_ratings`, 0) | fixed (review of the first chain, C2, below) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | the `skew` bench: both clock generators driving the lanes under mismatch, 30 samples at tt (rows `lane_skew`, every sample within 2.36 ps, and `lane_skew_sigma`, stretch, 0.8 ps); the model's `ti_sfdr` | skew built: `signoff sim ... skew --corner tt` (30 samples, the lanes' schematic): -1.12 to +0.87 ps, sigma 0.572 ps, each lane's delay 91.4 ps (design note clkgen-sampling-edge: a first cut with each matched driver one wide device gave 2.26 ps in sample 1; the drivers are now many independent fingers). The bandwidth-mismatch half and `ti_sfdr` come with the model (pending) |
-| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | the whole `.ci/run` took 25 min on 8 cores (pip and pytest under a minute, spec check 1031 s, the fault's four kick runs 416 s); the longest bench is `kick`, about 10.4 min a corner (three chains, three transients each, an earlier run); one chain transient (`sfdr30`, 294.5 ns) is about 5 CPU-minutes. On a 2-core machine the run would take about 1.5-2 h: open |
+| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | open: the whole `.ci/run` on a clean clone of 593ced7 (2026-12-20, 8 cores, HOME empty, CI=true) took 87 min, over the 60-minute budget and under CI's 120: pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 11 min (lanebw 4 corners, about 11 CPU-min each), `signoff run signoff/ullage.toml` spec check 4406 s, faults 78 s; 610 CPU-min in all. The longest runs are kick (some 20 CPU-min a corner, three chains), cm (two 200 ns runs, some 12 CPU-min a corner), and the mismatch sets: offset 30 samples, skew 30 (2.2 CPU-min each), sfdr240m 8 (some 8 CPU-min each). On a 2-core machine the run would not fit CI's time. The chain on the extracted lanes does not fit at all (D4) |
 
 ## Review of the first chain (C1-C6)
 
@@ -30,7 +31,7 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | id | finding | shown by | result |
 |---|---|---|---|
 | C1 | a fresh machine can't run `make sim` | `make sim` on a fresh clone with an empty HOME | fixed: `requirements.txt` pins the versions run (numpy 2.4.6, scipy 1.17.1, spicelib 1.6.4, pygmid 1.2.12, pytest 9.2.0, matplotlib 3.11.2, gdstk 1.0.2); `make sim`, `make pytest`, `make signoff` and `make layout` install them first (target `deps`). The fresh-clone run: see R11's line |
-| C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures) |
+| C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). In the sign-off run of 593ced7 the row held at ss_cold and ss_hot, but measure.ratings refused the tt and ff_hot runs: one step after the clock started was 410 / 422 ps, over its tclk/10 (ngspice passed over one of the pacer's tclk/20 breakpoints); a pacer by breakpoints at tclk/40 did no better (408 / 429 ps in the last quiet nanosecond), so the pacer is now a 2.5 GHz sine charging 1 pF from tckon, whose charge ngspice's error control follows: `signoff sim signoff/ullage.toml ramp --corner tt` and `--corner ff_hot` then gave `violations_startup` 0 (every run accepted) Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures) |
 | C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3) |
 | C4 | the kick reference copies the wiring by hand | `kick` at tt before the layout; the same wiring in both chains | fixed: `ullage_chain` (cells/ullage_top.spice) is the wiring below the clock generators with each lane's phases as ports; `ullage_top` and the kick bench's two references instantiate it. `signoff sim ... kick --corner tt`: 0.16976 mV, as before the change (0.169758 mV) |
 | C5 | the stack's and plates' margins are thin and not printed | stretch rows from the `soa` bench at every corner: `ls_vsd_margin` (0.4 V), `m5_drain` (1.6 V), `out_low` (0.35 V), `top_plates_low` (0 V) | printed. `signoff sim ... soa --corner ss_cold`: level-shifter source VSD 0.331 V (below its 0.4 V budget: the stretch row shows it unmet; the review's read was 0.36 V), M5's drain 1.483 V, output 0.374 V, top plates 0.051 V; at tt 0.689 / 1.381 / 0.358 / 0.104 V |
@@ -41,7 +42,7 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | id | finding | shown by | result |
 |---|---|---|---|
 | D1 | the sampling instant is phi1eb's rise | clock rows timed on the top-switch gate through vcm + Vth, with the lanes' load; the skew row | fixed: phi1eb's driver is the matched, sharp one (sixteen 4 um pMOS, six 2 um nMOS a lane), phi1e its light mirror; comments corrected (design note clkgen-sampling-edge). Vth is the kit's PSP `vth` of a nominal replica of the switch at each corner (0.503 V at tt). phi1eb rises in 21 ps at tt (20-80 %), the top switch opens 91 ps after ck. New rows: `bottom_after_sample` (top switches open before the first bottom switch: 99-181 ps), `bottom_after_hold` (158-301 ps), `switch_nonoverlap` (the last bottom switch off to the first hold switch on: 236-361 ps; the hold switch's gate crosses vbh + Vth only once its booster lifts it), each 0 minimum; the row `nonoverlap` keeps the architecture's phase window (phi1 fall to phi2 rise, 50-100 ps). The layout's phi1eb buses are mirror images (design note th-lanes-layout) |
-| D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone: the run of `.ci/run` (R11's line). The bottom plates are labelled in the top cell, so probes reach them under a layout fault. The fault `lanes_bottom_gate_fixed` (`build = "make layout"`): on the lane bench at ss_hot its extraction gave R_on 737.7 ohm (clean 25.1), but that bench voids both copies on its schematic-era gain window (see lanes-layout); it is aimed at `lane_bandwidth` in `signoff/lanes.toml` instead |
+| D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone, in the `.ci/run` of 593ced7: 2.68-3.54 GHz (worst ss_hot), SIGNOFF PASS for the lanes. The bottom plates are labelled in the top cell, so probes reach them under a layout fault. The fault `lanes_bottom_gate_fixed` (`build = "make layout"`): on the lane bench at ss_hot its extraction gave R_on 737.7 ohm (clean 25.1), but that bench voids both copies on its schematic-era gain window (see lanes-layout); it is aimed at `lane_bandwidth` in `signoff/lanes.toml` instead |
 | D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. New benches, one run each (CPU-min on a loaded machine): `cmm` 0.1 a sample (30 samples 3.2), `sfdr240m` 7.6 a sample on the schematic (8 samples 64), `skew` 2.2 a sample (30 samples 65), `ramp` 3.4-5.1 a corner, `clk` 1.6 a corner, `lanebw` (extracted lanes) 10.5 a corner at a 16 ps step ceiling (22 at 4 ps). The chain on the extracted lanes does not fit: `sfdr240m` on the extracted lanes ran past signoff's 30-minute time-out in all 8 samples (8 at once on the machine), and one `sfdr240` at tt ran past 19 CPU-min against some 5 on the schematic (the extracted lanes have each finger as a device: 714 transistors against 280 instances, and 1738 capacitors) |
 
 ## Crossings (issue: crossed corners), outside CI
@@ -57,9 +58,11 @@ signoff/crossings.toml BENCH --corner C`, on the lanes' schematic:
 - `lane`: bottom R_on 12.0-22.6 ohm (most at ss_hot_bcs), top R_on 14.4-22.9 ohm, hold residual
   <= 3.3e-4 mV; every row held at the crossings run (the lane bench takes 6-8 CPU-min a corner).
 - `ramp` at the supply crossings: inside the bench at every corner (C2).
-- `clk`: not run at the crossings after the D1 change (the clock generator changed late in the
-  session): open.
-Nothing failed at a crossing that was run.
+- `clk` (after the D1 change): at ten crossings the track window was 1.68-1.84 ns (least at
+  ss_hot_bcs), the switch non-overlap 229-357 ps and the bottom-switch orderings positive, all met;
+  the log kept only each run's last four rows, so sample_order and the phase non-overlap there were
+  not read, and fs_cold ran past signoff's 30-minute time-out while a CI run held every core: open.
+Nothing that was read failed at a crossing.
 
 ## Mismatch rows (project rows, fixed seeds, every sample)
 - `cm_mismatch` (`cmm`, the chain's operating point, 30 samples at tt): `signoff sim ... cmm --corner
@@ -70,12 +73,15 @@ Nothing failed at a crossing that was run.
 - `lane_skew`: R10's line.
 
 ## Open from this table
-- The unbiased state at ss_cold: 4 violations at t = 0 (R9 row above), and the supply ramp, not yet
-  simulated; both are project goals, not locked rows, and stand in the pending list.
-- Full-swing node voltages read from the sign-off run's `soa` raw files (+0.5 dB over full scale, every
-  node saved): at ss_cold the level shifters' hv pMOS sources keep 0.35 V of VSD at the +FS peak
-  (architecture budget 0.4 V), M5's drain reaches 1.47 V (budget 1.3 V; rating 1.6 V) and the output
-  falls to 0.375 V, where M3a nears its saturation edge (the stretch row `buffer_dev` is 1.68 mV there).
-  Every rating holds and every row is met; these are the stack's tightest margins, first to look at
-  when the lanes are extracted. The boosted gates top out at 1.72 V (bottom) and 1.98 V (top, ff_hot),
-  the top plates stay above 0.05 V, and vbh moves 0.47-0.69 V over the corners.
+- The chain on the extracted lanes (pending row lanes-layout): the layout key of `th_lanes` in
+  `signoff/ullage.toml` waits until a chain transient on the extracted lanes fits CI's time (D4); with
+  it come the lane bench's gain window for the drawn lanes (0.865 against its 0.9-1.0), the chain's
+  expected held gain with the drawn top plate's load, the clock rows on the extracted loads (C6), and
+  the read of the extracted chain's waveforms (the buffer's ringing at each track start).
+- The drawn top plates carry some 86 fF each (22 fF to vcm, 13 fF to the other lane's top plate,
+  6.8 fF to phia1e; design note th-lanes-layout): more than the architecture's quiet top plates want.
+- A fault planted through the layout script that degrades a figure without killing the lanes (C3,
+  D3; pending row lanes-fault).
+- The level shifters' source VSD at ss_cold, 0.331 V against its 0.4 V budget (C5, stretch row
+  `ls_vsd_margin`); every rating and row holds.
+- The clk bench at the crossings since the D1 change (pending row crossings-clk).
