@@ -31,7 +31,7 @@ made on a clean clone of commit 593ced7 (2026-12-20, 8 cores, 87 min in all; spe
 faults 78 s), over the corners of the specification: tt (27 C, 1.2 V / 3.3 V), ss_cold (-40 C,
 -5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). That run's one failed row, `startup_ratings`, was a
 time-step check of the ramp bench at tt and ff_hot (0 violations at ss_cold and ss_hot); the bench's
-step pacer was mended after it (`signoff sim signoff/ullage.toml ramp`, tt and ff_hot: 0 violations,
+step pacer was mended after it (`signoff sim signoff/ullage.toml ramp`, all four corners: 0 violations,
 every run accepted; docs/review.md, C2). The drawn lanes (`th_lanes`, `layout/th_lanes.py`) are DRC and LVS clean and meet
 their bandwidth row extracted (`signoff run signoff/lanes.toml` in the same `.ci/run`: SIGNOFF PASS,
 2.68-3.54 GHz, worst ss_hot); the chain does not simulate them yet (pending: lanes-layout). A run leaves
