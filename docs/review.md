@@ -30,7 +30,7 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| C1 | a fresh machine can't run `make sim` | `make sim` on a fresh clone with an empty HOME | fixed: `requirements.txt` pins the versions run (numpy 2.4.6, scipy 1.17.1, spicelib 1.6.4, pygmid 1.2.12, pytest 9.2.0, matplotlib 3.11.2, gdstk 1.0.2); `make sim`, `make pytest`, `make signoff` and `make layout` install them first (target `deps`). The fresh-clone run: see R11's line |
+| C1 | a fresh machine can't run `make sim` | `make sim` on a fresh clone with an empty HOME | fixed: `requirements.txt` pins the versions run (numpy 2.4.6, scipy 1.17.1, spicelib 1.6.4, pygmid 1.2.12, pytest 9.2.0, matplotlib 3.11.2, gdstk 1.0.2); `make sim`, `make pytest`, `make signoff` and `make layout` install them first (target `deps`). `make sim` on a fresh clone of 593ced7 with an empty HOME (2026-12-20): exit 0, prints `sfdr_dBc` 76.02 at tt, 16.8 min (pip, `make layout`, one chain transient) |
 | C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). In the sign-off run of 593ced7 the row held at ss_cold and ss_hot, but measure.ratings refused the tt and ff_hot runs: one step after the clock started was 410 / 422 ps, over its tclk/10 (ngspice passed over one of the pacer's tclk/20 breakpoints); a pacer by breakpoints at tclk/40 did no better (408 / 429 ps in the last quiet nanosecond), so the pacer is now a 2.5 GHz sine charging 1 pF from tckon, whose charge ngspice's error control follows: `signoff sim signoff/ullage.toml ramp` at tt, ss_cold, ss_hot and ff_hot then gave `violations_startup` 0 (every run accepted) Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures) |
 | C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3) |
 | C4 | the kick reference copies the wiring by hand | `kick` at tt before the layout; the same wiring in both chains | fixed: `ullage_chain` (cells/ullage_top.spice) is the wiring below the clock generators with each lane's phases as ports; `ullage_top` and the kick bench's two references instantiate it. `signoff sim ... kick --corner tt`: 0.16976 mV, as before the change (0.169758 mV) |
