@@ -92,7 +92,7 @@ their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --c
 |---|---|
 | `cells/` | the blocks, hand-written SPICE, one a file: `fe_buffer` (with `level_shift`), `cmfb`, `th_lanes` (with `sampler_lane`, `bootstrap_sw`, `boost_sw`), `clkgen`, and `ullage_top` (wiring; `ullage_chain` is its part below the clock generators) |
 | `layout/` | `th_lanes.py`, the gdstk script that draws the lanes; `plot_layout.py` makes the layout's PNG |
-| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up |
+| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up, `clocks_lanes.spice` the clk and skew benches' |
 | `measure/` | raw reader, held samples, SFDR, phase margin, device ratings and margins (tests in `tests/`) |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps of the kit (`make tables`) |
 | `signoff/` | the configurations (`ullage.toml` the chain, `lanes.toml` the drawn lanes, `crossings.toml`), the locked limits (equal copies of the specification's) and `pending` |
