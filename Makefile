@@ -31,9 +31,13 @@ signoff: $(DEPS) layout
 	$(SIGNOFF) run $(LANES)
 	$(SIGNOFF) run $(CONFIG)
 
-# th_lanes drawn by its gdstk script: build/gds/th_lanes.gds
+# th_lanes drawn by its gdstk script: build/gds/th_lanes.gds; then Magic's extraction of it (signoff
+# extract: build/extracted/th_lanes.spice, every finger a device) and the same netlist with each
+# device's fingers as one instance with m (layout/merge_fingers.py), which the benches simulate
 layout: $(DEPS)
 	$(PYTHON) layout/th_lanes.py
+	$(SIGNOFF) extract $(LANES) th_lanes -D lanes_netlist=
+	$(PYTHON) layout/merge_fingers.py build/extracted/th_lanes.spice build/extracted/th_lanes_merged.spice
 
 # gm/ID and delay tables from ngspice sweeps of the kit's models (sizing/README.md).
 tables: $(DEPS)

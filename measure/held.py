@@ -34,7 +34,7 @@ from measure.raw import RawError, load
 from measure.ratings import RatingsError, deck_times, read_deck, value
 
 READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
-EXPECTED_GAIN = 0.80          # held differential over pin differential: buffer 0.84 x Cs/(Cs + Ctop) 0.95
+EXPECTED_GAIN = 0.74          # held differential over pin differential: buffer 0.86 x Cs/(Cs + Ctop) 0.862 (LANE_GAIN)
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
 LANE_GAIN = 0.86              # held differential over the lanes' input differential, no buffer: Cs/(Cs + Ctop) with
