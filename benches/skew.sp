@@ -14,9 +14,11 @@ skew: lane-to-lane sampling skew, both clock generators driving the lanes, one m
 * a first whole period); skew_ps is lane A's delay minus lane B's, averaged over the two edges, and
 * skew_abs_ps its absolute value (the row bounds every sample: a sigma alone passes a constant skew).
 * The interleaved image at 240 MHz stays below -55 dBc for |skew| <= 2.36 ps (architecture,
-* budgets); the budget for the sigma is 0.8 ps (design review R10). With every device nominal the
-* figure is -0.02 ps at tt (this deck by hand with mm_ok = 0 on every device): the floor of the
-* 1 ps time step.
+* budgets); the budget for the sigma is 0.8 ps (design review R10). With every device nominal and the
+* lanes' schematic the figure was -0.02 ps at tt (this deck by hand with mm_ok = 0 on every device, at
+* a 1 ps step). The step is 2 ps (CI's time, review D4): on the extracted lanes, three mismatch samples
+* at tt gave 0.4510 / 0.3743 / 0.3725 ps at 1 ps and 0.4548 / 0.3728 / 0.3728 ps at 2 ps (0.85 against
+* 1.5 CPU-min a sample, 2026-12-20).
 *
 * Set-up as the clk bench: inputs at 0.6 V from ideal sources through 25 ohm, vcm an ideal 0.6 V,
 * vdd12 from {vdd}, 20 fF of wire on each phase line between the clock generators and the lanes
@@ -36,7 +38,7 @@ let lvl = vcm0 + vth
 echo "vth_top_V = $&vth"
 set vthv = "$&vth"
 set lvlv = "$&lvl"
-tran 1p 11.3n
+tran 2p 11.3n
 let vth = $vthv
 let vtf = $lvlv
 let vh = v(vdd12)[0] / 2

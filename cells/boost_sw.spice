@@ -24,18 +24,22 @@ XMcbp2 cb  ckd cbm vdd sg13_lv_pmos w=8u l=0.13u ng=2
 XMcb1  cb  ckb vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 XMcb2  cb  ckd vss vss sg13_lv_nmos w=12u l=0.13u ng=3
 * the delay: a weak inverter (L = 0.25 um) sets it; a stiff one drives ckd, which carries the NOR's
-* 20 um of gate and must not be pulled below ground when cb falls through their gate-drain capacitance
-XMd1p ckm ckb vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1
-XMd1n ckm ckb vss vss sg13_lv_nmos w=0.5u l=0.25u ng=1
+* 20 um of gate and must not be pulled below ground when cb falls through their gate-drain capacitance.
+* 3 / 1.5 um (first 1 / 0.5 um): with the drawn cell's wire on ckm and ckd the first delay held g at
+* its charge-sharing plateau (about 0.86 V) some 250 ps at ss_cold, and the top switch closed last
+* (bench clk on the extracted lanes; design note clkgen-extracted-loads)
+XMd1p ckm ckb vdd vdd sg13_lv_pmos w=3u l=0.25u ng=1
+XMd1n ckm ckb vss vss sg13_lv_nmos w=1.5u l=0.25u ng=1
 XMd2p ckd ckm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
 XMd2n ckd ckm vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 * recharges the boost cap to VDD in hold (gate g = 0); well on ct
 XMct  ct g  vdd ct  sg13_lv_pmos w=4u l=0.13u ng=2
-* connects the boost cap to g in track (gate x); 12 um, as in bootstrap_sw
-XMtg  g  x  ct  ct  sg13_lv_pmos w=12u l=0.13u ng=4
+* connects the boost cap to g in track (gate x); 24 um, as in bootstrap_sw
+XMtg  g  x  ct  ct  sg13_lv_pmos w=24u l=0.13u ng=8
 * x to cb in track (gate ck): cb is still at 0 when track starts, so Mtg turns on hard (VGS -VDD)
-* and g follows ct up to about VDD; x then rises with cb, so Mtg's VGS stays within -1.2 V
-XMx1  x  ck cb  vss sg13_lv_nmos w=3u l=0.13u ng=1
+* and g follows ct up to about VDD; x then rises with cb, so Mtg's VGS stays within -1.2 V; 8 um, as
+* in bootstrap_sw (Mtg's 24 um of gate and the drawn x's wire)
+XMx1  x  ck cb  vss sg13_lv_nmos w=8u l=0.13u ng=2
 * keeps x at cb once cb > VDD - Vth (gate g); only a gate to hold
 XMx2  x  g  cb  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * x to VDD in hold (gate ck): turns Mtg off once ct is back at VDD

@@ -20,11 +20,13 @@ XMcbs cb ck a   vss sg13_lv_nmos w=6u l=0.13u ng=2
 XMcb  cb ckb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 * recharges the 1 pF boost cap to VDD within the 1.8 ns hold (gate g = 0); well on ct
 XMct  ct g  vdd ct  sg13_lv_pmos w=6u l=0.13u ng=2
-* connects the boost cap to g in track (gate x = cb); 12 um: g rises within about 150 ps
-XMtg  g  x  ct  ct  sg13_lv_pmos w=12u l=0.13u ng=4
-* x to cb at the start of track (gate ck): moves the gate of Mtg (about 25 fF) in about
-* 30 ps; at 1 um it took 120 ps and delayed g
-XMx1  x  ck cb  vss sg13_lv_nmos w=3u l=0.13u ng=1
+* connects the boost cap to g in track (gate x = cb); 24 um: 12 um let g rise within about 150 ps on
+* the schematic, but the drawn switch's gate carries 44 fF of wire besides Msw's 36 um (extraction), and
+* the track window fell to 1.42 ns at ss_cold (bench clk; design note clkgen-extracted-loads)
+XMtg  g  x  ct  ct  sg13_lv_pmos w=24u l=0.13u ng=8
+* x to cb at the start of track (gate ck): moves the gate of Mtg (about 35 fF) and x's 23 fF of wire;
+* 3 um did it in about 30 ps on the schematic, at 1 um it took 120 ps and delayed g; 8 um for the drawn cell
+XMx1  x  ck cb  vss sg13_lv_nmos w=8u l=0.13u ng=2
 * keeps x at cb once cb > VDD - Vth, where Mx1 weakens (gate g); only a gate to hold
 XMx2  x  g  cb  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * x to VDD in hold (gate ck): turns Mtg off once ct is back at VDD; only a gate to hold

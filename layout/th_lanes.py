@@ -319,7 +319,7 @@ def bootstrap_sw():
     r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b")          # Msw
     r.mos(pcell("nmos", w="4u", l="0.13u", ng="2"), "cb", "g", "a")           # Mcba
     r.mos(pcell("nmos", w="6u", l="0.13u", ng="2"), "cb", "ck", "a")          # Mcbs
-    r.mos(pcell("nmos", w="3u", l="0.13u", ng="1"), "x", "ck", "cb")          # Mx1
+    r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "x", "ck", "cb")          # Mx1
     r.mos(pcell("nmos", w="1u", l="0.13u", ng="1"), "x", "g", "cb")           # Mx2
     r.mos(pcell("nmos", w="4u", l="0.13u", ng="2"), "cb", "ckb", "vss")       # Mcb
     r.gap(0.4)
@@ -328,7 +328,7 @@ def bootstrap_sw():
     r.gap(1.0)
     w0 = r.x + 0.8
     r.mos(pcell("pmos", w="6u", l="0.13u", ng="2"), "ct", "g", "vdd")         # Mct (well ct)
-    r.mos(pcell("pmos", w="12u", l="0.13u", ng="4"), "g", "x", "ct")          # Mtg (well ct)
+    r.mos(pcell("pmos", w="24u", l="0.13u", ng="8"), "g", "x", "ct")          # Mtg (well ct)
     r.gap(0.4)
     r.tap("n", "ct")
     r.well(w0, r.x, 3.0)
@@ -362,9 +362,9 @@ def boost_sw():
     r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b")          # Msw
     r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "cb", "ckb", "vss")       # Mcb1
     r.mos(pcell("nmos", w="12u", l="0.13u", ng="3"), "cb", "ckd", "vss")      # Mcb2
-    r.mos(pcell("nmos", w="0.5u", l="0.25u", ng="1"), "ckm", "ckb", "vss")    # Md1n
+    r.mos(pcell("nmos", w="1.5u", l="0.25u", ng="1"), "ckm", "ckb", "vss")    # Md1n
     r.mos(pcell("nmos", w="3u", l="0.13u", ng="1"), "ckd", "ckm", "vss")      # Md2n
-    r.mos(pcell("nmos", w="3u", l="0.13u", ng="1"), "x", "ck", "cb")          # Mx1
+    r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "x", "ck", "cb")          # Mx1
     r.mos(pcell("nmos", w="1u", l="0.13u", ng="1"), "x", "g", "cb")           # Mx2
     r.gap(0.4)
     r.tap("p", "vss")
@@ -373,7 +373,7 @@ def boost_sw():
     w0 = r.x + 0.8
     r.mos(pcell("pmos", w="8u", l="0.13u", ng="2"), "cbm", "ckb", "vdd")      # Mcbp1
     r.mos(pcell("pmos", w="8u", l="0.13u", ng="2"), "cb", "ckd", "cbm")       # Mcbp2
-    r.mos(pcell("pmos", w="1u", l="0.25u", ng="1"), "ckm", "ckb", "vdd")      # Md1p
+    r.mos(pcell("pmos", w="3u", l="0.25u", ng="1"), "ckm", "ckb", "vdd")      # Md1p
     r.mos(pcell("pmos", w="4u", l="0.13u", ng="1"), "ckd", "ckm", "vdd")      # Md2p
     r.mos(pcell("pmos", w="1u", l="0.13u", ng="1"), "x", "ck", "vdd")         # Mpx
     r.gap(0.4)
@@ -391,7 +391,7 @@ def boost_sw():
     r.gap(1.6)
     w0 = r.x + 0.8
     r.mos(pcell("pmos", w="4u", l="0.13u", ng="2"), "ct", "g", "vdd")         # Mct (well ct)
-    r.mos(pcell("pmos", w="12u", l="0.13u", ng="4"), "g", "x", "ct")          # Mtg (well ct)
+    r.mos(pcell("pmos", w="24u", l="0.13u", ng="8"), "g", "x", "ct")          # Mtg (well ct)
     r.gap(0.4)
     r.tap("n", "ct")
     r.well(w0, r.x, 3.0)
@@ -623,6 +623,13 @@ def th_lanes():
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("bp", "bn"):
             name_net(top, "M4", f"x{lane}_{net}", d * (XL + BUS_X[net]), 0.0)
+    # the bottom-plate switches' boosted gates named too (the clk bench times v(xl.xa.xsp1.g) and its kin):
+    # Sp1 and Sp2 are alike and in parallel, so LVS alone can't tell which gate is whose
+    x_g = sum(bs.span["g"]) / 2
+    for lane, d in (("a", -1), ("b", 1)):
+        for name, row, yo, ports in units:
+            if row is bs:
+                name_net(top, "M3", f"x{lane}_x{name.lower()}_g", d * (XL + x_g), yo + bs.tracks["g"])
     return top, (bs, bo, vb)
 
 
