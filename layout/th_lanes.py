@@ -10,8 +10,10 @@ of M3 tracks, one track a net, with its boost capacitor beside), the sampling-ca
 array, lane B its mirror on the right.
 
 Metals: M1 device stripes, M2 risers from every stripe and gate to its net's M3 track, M3 tracks,
-M4 lane buses (vertical) and straps, M5 MIM bottom plates, TopMetal1 MIM top plates and the
-top-plate lines, TopMetal2 the array's column lines.
+M4 lane buses (vertical) and straps, M5 MIM bottom plates and their buses (and lane B's top plates where
+they pass under lane A's), TopMetal1 MIM top plates, the top-plate buses and grounded shields, TopMetal2
+the array's column lines, the lines that join each lane's top-plate buses above and below the array, and
+a grounded shield on the array's axis.
 
     python3 layout/th_lanes.py            # build/gds/th_lanes.gds
 """
@@ -426,44 +428,111 @@ def vbh_block():
     return r
 
 
+# ---------------------------------------------------------------- the top: lanes, array, vbh, rails
+XL = 57.0           # a lane's inner edge from the array's axis (Vn, 53.1 um out, stays clear of the lane's tracks)
+BUSES = ["topp", "topn", "vss", "inp", "inn", "bp", "bn", "vcm", "vbh", "vdd", "phi2b", "phi2", "phi1b", "phi1",
+         "phi1eb", "phi1e"]
+BUS_X = {net: 2.0 + 1.6 * k for k, net in enumerate(BUSES)}    # lane-local x of each Metal4 bus (0.8 wide)
+Y_TOP = {"vss": 0.0, "vdd": 0.0, "vcm": 0.0, "inp": 0.0}         # placed above the lane columns by th_lanes()
+Y_BOT = {"vss": 0.0, "vdd": 0.0, "inn": 0.0}                    # placed below the vbh block by th_lanes()
+
+
 # ---------------------------------------------------------------- the sampling-capacitor array
-P = 13.0          # unit pitch (um)
+P = 13.0          # unit pitch (um), but for PC across the array's two axes
+PC = 18.82        # the pitch across the axes: a grounded TopMetal1 shield 1.66 wide in the middle, 4.17 um from the
+                  # top plates on either side, about as far as the outer units are from the dummies' plates (4.18)
 UNIT = "9.07u"    # 4 units of 9.07 um square = 0.4994 pF (cap_carea 1.5 fF/um2, 40 aF/um): one 0.5 pF capacitor
-# 4 x 4 core, rows from the top; every capacitor's four units have their centroid at the array's centre,
-# and the mirror about the vertical axis takes A to B (lane B is lane A mirrored)
+PLATE = 4.41      # half the PCell's TopMetal1 top plate (0.125 inside the MIM)
+# 4 x 4 core, rows from the top: lane A in the upper-left and lower-right quadrants, lane B (its mirror about the
+# vertical axis) in the other two; in each quadrant a column of two units is one capacitor, p in the outer columns,
+# n in the inner ones. Every capacitor's four units have their centroid at the array's centre, every unit has vss
+# (dummy or shield) on as many sides, and lane A's units face lane B's only across the array's two axes, where
+# the grounded shields run.
 CORE = [["Ap", "An", "Bn", "Bp"],
-        ["Bp", "Bn", "An", "Ap"],
         ["Ap", "An", "Bn", "Bp"],
+        ["Bp", "Bn", "An", "Ap"],
         ["Bp", "Bn", "An", "Ap"]]
-OFF = 2.5         # column lines: lane A's at the column's centre - OFF, lane B's at + OFF
+
+
+def vss_fill(cell, layer, region, signal, space, width):
+    """Grounded fill of `layer` over the rectangles `region`, kept `space` clear of the rectangles `signal`, pieces
+    narrower than `width` dropped; it joins the dummies' ring (vss) where the region reaches it."""
+    box = lambda r: gdstk.rectangle((r[0], r[1]), (r[2], r[3]))
+    reg = gdstk.boolean([box(r) for r in region], [], "or")
+    keep = gdstk.offset([box(r) for r in signal], space, join="miter")
+    fill = gdstk.boolean(reg, keep, "not")
+    fill = gdstk.offset(gdstk.offset(fill, -width / 2, join="miter"), width / 2, join="miter")
+    ly, dt = L[layer]
+    for p in fill:
+        cell.add(gdstk.Polygon([(snap(x), snap(y)) for x, y in p.points], layer=ly, datatype=dt))
 
 
 def array(top):
-    """16 units and 20 dummies (6 x 6, centred on the origin). Each unit's top plate (TopMetal1) drops a
-    TopVia2 on its column's TopMetal2 line, its bottom plate (Metal5) a Via4 on its column's Metal4 line;
-    p columns run up to the p buses above the array, n columns down to the n buses below. Returns the
-    y of the buses: {net: y}."""
+    """16 units and 20 dummies (6 x 6, centred on the origin), their lines and buses out to both lanes.
+
+    Each column of a quadrant (two units, one capacitor) has one TopMetal2 line over its units' top plates
+    (TopVia2 on each) and one Metal4 line under their bottom plates (Via4), at the column's centre: the upper
+    quadrants' lines run up to buses above the array, the lower quadrants' down to buses below; no line passes
+    over another capacitor's unit. Above the array each lane's top-plate buses (TopMetal1) go out to its own side.
+    Below it lane A's columns sit on the right and lane B's on the left, so the lanes' buses cross once, beside
+    the axis: lane A's n line and a drop from its p bus go on down on TopMetal2, lane B's buses pass under them on
+    Metal5, a grounded TopMetal1 plate between. A TopMetal2 line on each side joins a lane's buses above and
+    below the array (Vp, Vn), beside the array, clear of the lane's phase tracks. Grounded fill (vss, joined to
+    the dummies' ring): TopMetal1 along both axes of the core, between the lanes' buses, over the bottom-plate
+    buses below the array (which the other lane's lines cross) and over the crossing; TopMetal2 along the vertical
+    axis between the lanes' inner lines. Extracted (build/coup.sh, 2026-12-20): 0.06 fF at most between a top plate
+    of lane A and one of lane B (pp 0.03, nn 0.06, pn 0.01, np 0.02), each top plate 57.2 to 57.5 fF of wiring.
+    Returns {"top_Ap": y, ...}: where each lane's Tp and Tn units meet their top plate, and the ring's outer edge."""
     cap = pcell("cmim", w=UNIT, l=UNIT)
     half = 9.07 / 2
-    xs = [(i - 2.5) * P for i in range(6)]
-    ys = [(2.5 - j) * P for j in range(6)]
-    ring = 2.5 * P + half + 0.6          # outer edge of the ring's Metal5
-    bus = {"bot_Ap": ring + 1.5, "bot_Bp": ring + 3.0, "top_Ap": ring + 7.0, "top_Bp": ring + 11.0,
-           "bot_An": -(ring + 1.5), "bot_Bn": -(ring + 3.0), "top_An": -(ring + 7.0), "top_Bn": -(ring + 11.0)}
-    lines = {}                            # (column, net) -> (x_top_line, x_bot_line, [y of units])
+    a = PC / 2
+    xs = [-(a + 2 * P), -(a + P), -a, a, a + P, a + 2 * P]
+    ys = [-x for x in xs]
+    c = a + 2 * P                        # the ring's centre line
+    ring = c + half + 0.6                # outer edge of the ring's Metal5
+    R, xin = ring, a                     # xin: the inner columns' lines
+    # levels (y): the top-plate buses above the array; below it, before (B1) and after (B2) the crossing, and
+    # lane B's Metal5 under it (Mid); the bottom-plate Metal5 buses above (both lanes) and below (lane B's
+    # nearer). A lane's p and n buses are 7 um apart above and below, so its Vp and Vn are of one length.
+    yT = {"p": R + 7.0, "n": R + 14.0}
+    yB1 = {"p": -(R + 12.0), "n": -(R + 16.0)}
+    yMid = {"p": -(R + 20.64), "n": -(R + 22.64)}
+    yB2 = {"n": -(R + 29.0), "p": -(R + 36.0)}
+    yTn = -(R + 7.5)                                # where Tn meets its top plate (Tp: at yT["p"])
+    botT = {"p": R + 1.5, "n": R + 3.0}
+    botB = {"B": {"p": -(R + 1.5), "n": -(R + 3.0)}, "A": {"n": -(R + 4.5), "p": -(R + 6.0)}}
+    xV = {"p": R + 2.5, "n": R + 12.6}              # |x| of the lane's Vp, Vn (TopMetal2), 8 um apart
+    dropA = xin - 4.9                               # lane A's p drop, left of its n line (at xin, on down itself)
+    sB = {"p": -2.5, "n": -5.0}                     # lane B's TopVia1 down to Metal5, left of the crossing
+    xB = {"p": xin + 11.0, "n": xin + 7.0}          # and back up to TopMetal1, right of it
+    sig1, sig2 = [], []                             # signal TopMetal1 / TopMetal2, which the fill keeps clear of
+
+    def tm(layer, x0, y0, x1, y1):
+        rect(top, layer, x0, y0, x1, y1)
+        (sig1 if layer == "TM1" else sig2).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def tv2(x, y):
+        topvia2(top, x, y)
+        sig1.append((x - 1.0, y - 1.0, x + 1.0, y + 1.0))
+        sig2.append((x - 1.05, y - 1.05, x + 1.05, y + 1.05))
+
+    def tv1(x, y):
+        topvia1(top, x, y)
+        sig1.append((x - 0.82, y - 0.82, x + 0.82, y + 0.82))
+
+    cols = {}                             # (lane, pol) -> {"up": (x, [y of units]), "down": ...}
     for j in range(6):
         for i in range(6):
             x, y = xs[i], ys[j]
             top.add(gdstk.Reference(cap, (x - half, y - half)))
-            core = 1 <= i <= 4 and 1 <= j <= 4
-            if not core:
+            if not (1 <= i <= 4 and 1 <= j <= 4):
                 continue
             net = CORE[j - 1][i - 1]
-            lx = x - OFF if net[0] == "A" else x + OFF
-            topvia2(top, lx, y)
+            sig1.append((x - PLATE, y - PLATE, x + PLATE, y + PLATE))
+            tv2(x, y)
             for dy in (-1.5, 1.5):
-                via(top, "M4", lx, y + dy, n=2)
-            lines.setdefault((i, net), []).append((lx, y))
+                via(top, "M4", x, y + dy, n=2)
+            cols.setdefault((net[0], net[1]), {}).setdefault("up" if j <= 2 else "down", (x, []))[1].append(y)
     # dummies: the ring's plates joined on Metal5 and TopMetal1 across the gaps, tied together by TopVia1
     for j in range(6):
         for i in range(6):
@@ -474,44 +543,90 @@ def array(top):
                 i2, j2 = i + di, j + dj
                 if i2 > 5 or j2 > 5 or (1 <= i2 <= 4 and 1 <= j2 <= 4):
                     continue
-                if di:
-                    rect(top, "M5", x, y - 3.0, x + P, y + 3.0)
-                    rect(top, "TM1", x, y - 3.0, x + P, y + 3.0)
-                    topvia1(top, x + P / 2, y)
-                else:
-                    rect(top, "M5", x - 3.0, y - P, x + 3.0, y)
-                    rect(top, "TM1", x - 3.0, y - P, x + 3.0, y)
-                    topvia1(top, x, y - P / 2)
-    # column lines to the buses
-    for (i, net), pts in lines.items():
-        lx = pts[0][0]
-        side = net[1]
-        ytb, ybb = bus["top_" + net], bus["bot_" + net]
-        yfar = max(p[1] for p in pts) if side == "n" else min(p[1] for p in pts)
-        rect(top, "TM2", lx - 1.05, min(yfar, ytb) - 1.05, lx + 1.05, max(yfar, ytb) + 1.05)
-        topvia2(top, lx, ytb)
-        rect(top, "M4", lx - 0.5, min(yfar, ybb) - 0.6, lx + 0.5, max(yfar, ybb) + 0.6)
-        via(top, "M4", lx, ybb, n=2)
-    return bus, ring
-
-
-# ---------------------------------------------------------------- the top: lanes, array, vbh, rails
-XL = 48.0           # a lane's inner edge from the array's axis
-BUSES = ["topp", "topn", "vss", "inp", "inn", "bp", "bn", "vcm", "vbh", "vdd", "phi2b", "phi2", "phi1b", "phi1",
-         "phi1eb", "phi1e"]
-BUS_X = {net: 2.0 + 1.6 * k for k, net in enumerate(BUSES)}    # lane-local x of each Metal4 bus (0.8 wide)
-Y_TOP = {"vss": 147.0, "vdd": 149.0, "vcm": 151.0, "inp": 153.0}
-Y_BOT = {"vss": -148.0, "vdd": -150.0, "inn": -152.0}     # moved below the vbh block by th_lanes()
+                x2, y2 = xs[i2], ys[j2]
+                rect(top, "M5", x - 3.0 * dj, y - 3.0 * di, x2 + 3.0 * dj, y2 + 3.0 * di)
+                rect(top, "TM1", x - 3.0 * dj, y - 3.0 * di, x2 + 3.0 * dj, y2 + 3.0 * di)
+                topvia1(top, (x + x2) / 2, (y + y2) / 2)
+    # bottom plates: a Metal4 line down each column to its Metal5 bus, the bus out to the lane's bp / bn Metal4 bus
+    for (lane, pol), ends in cols.items():
+        for end, (x, yu) in ends.items():
+            ybb = botT[pol] if end == "up" else botB[lane][pol]
+            rect(top, "M4", x - 0.5, min(yu + [ybb]) - 0.6, x + 0.5, max(yu + [ybb]) + 0.6)
+            via(top, "M4", x, ybb, n=2)
+            xe = (-1 if lane == "A" else 1) * (XL + BUS_X["b" + pol])
+            rect(top, "M5", min(x, xe) - 0.5, ybb - 0.5, max(x, xe) + 0.5, ybb + 0.5)
+            via(top, "M4", xe, ybb)
+    # top plates: a TopMetal2 line up each column to its bus above / before the crossing (lane A's n on past it)
+    for (lane, pol), ends in cols.items():
+        for end, (x, yu) in ends.items():
+            if end == "up":
+                yb = yT[pol]
+            else:
+                yb = yB2[pol] if (lane, pol) == ("A", "n") else yB1[pol]
+            tm("TM2", x - 1.05, min(yu + [yb]) - 1.05, x + 1.05, max(yu + [yb]) + 1.05)
+            tv2(x, yb)
+    for lane, d in (("A", -1), ("B", 1)):
+        xp = d * (XL + BUS_X["topp"])             # the lane's topp / topn Metal4 bus
+        xn = d * (XL + BUS_X["topn"])
+        for pol in "pn":
+            xu = cols[(lane, pol)]["up"][0]
+            xo = xp if pol == "p" else d * xV["n"]      # above: to Vp and on to topp; to Vn
+            tm("TM1", min(xu, xo) - 1.0, yT[pol] - 1.0, max(xu, xo) + 1.0, yT[pol] + 1.0)
+            xi = {("A", "p"): dropA, ("A", "n"): xin, ("B", "p"): xB["p"], ("B", "n"): xB["n"]}[(lane, pol)]
+            xo = d * xV[pol]                            # after the crossing: to Vp, Vn
+            tm("TM1", min(xi, xo) - 1.0, yB2[pol] - 1.0, max(xi, xo) + 1.0, yB2[pol] + 1.0)
+            xv = d * xV[pol]
+            tm("TM2", xv - 1.05, yB2[pol] - 1.05, xv + 1.05, yT[pol] + 1.05)
+            tv2(xv, yT[pol])
+            tv2(xv, yB2[pol])
+        # Vn out to the lane's topn bus where Tn hangs, just below the bottom-plate buses
+        tm("TM1", min(xn, d * xV["n"]) - 1.0, yTn - 1.0, max(xn, d * xV["n"]) + 1.0, yTn + 1.0)
+        tv2(d * xV["n"], yTn)
+        for x, y in ((xp, yT["p"]), (xn, yTn)):
+            topvia1(top, x, y)
+            via(top, "M4", x, y)
+    # below the array, before the crossing: lane A's p bus to its drop; lane B's buses to their TopVia1
+    xa = cols[("A", "p")]["down"][0]
+    tm("TM1", dropA - 1.0, yB1["p"] - 1.0, xa + 1.0, yB1["p"] + 1.0)
+    tv2(dropA, yB1["p"])
+    tm("TM2", dropA - 1.05, yB2["p"] - 1.05, dropA + 1.05, yB1["p"] + 1.05)
+    tv2(dropA, yB2["p"])
+    for pol in "pn":
+        xb = cols[("B", pol)]["down"][0]
+        tm("TM1", min(xb, sB[pol]) - 1.0, yB1[pol] - 1.0, max(xb, sB[pol]) + 0.82, yB1[pol] + 1.0)
+        # the crossing: Metal5 down at sB, across under lane A's drops at yMid, up at xB
+        tv1(sB[pol], yB1[pol])
+        tv1(xB[pol], yB2[pol])
+        rect(top, "M5", sB[pol] - 0.3, yMid[pol] - 0.3, sB[pol] + 0.3, yB1[pol])
+        rect(top, "M5", sB[pol] - 0.3, yMid[pol] - 0.3, xB[pol] + 0.3, yMid[pol] + 0.3)
+        rect(top, "M5", xB[pol] - 0.3, yB2[pol], xB[pol] + 0.3, yMid[pol] + 0.3)
+    # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
+    g = a - PLATE - 1.64                                                       # 1.64 clear of the ring's plates
+    reg1 = [(-0.83, -c, 0.83, c), (-c, -0.83, c, 0.83),                      # the core's two axes
+            (-g, c, g, yT["n"] + 1.5),                                         # between the lanes' buses above
+            (-g, yMid["n"] - 2.0, g, -c),                                      # between the lanes' buses below
+            (dropA - 3.05, yMid["n"] - 2.0, xin + 3.05, yMid["p"] + 2.0),      # over the crossing
+            (xin + 1.0, yB2["n"] - 1.0, xB["n"] - 0.82, yMid["n"] - 2.0)]      # between the n buses after it
+    for x in (-(xin + P), -xin, xin, xin + P):                                 # over the bottom-plate buses
+        reg1.append((x - 3.0, -(R + 9.36), x + 3.0, -c))                       # where the lines below cross them
+    reg2 = [(-1.5, yB1["n"] - 1.0, 1.5, yT["n"] + 1.0)]
+    vss_fill(top, "TM1", reg1, sig1, 1.64, 1.64)
+    # a grounded Metal5 line below the bottom-plate buses, tied to the TopMetal1 fill: lane A's p bus then has vss
+    # and its n bus beside it, as lane B's has the ring; 1.6 um clear, where the extraction (build/coup.sh,
+    # 2026-12-20) gave the two lanes' bottom plates the same capacitance within 0.3 fF
+    rect(top, "M5", -(R + 0.5), -(R + 8.9), R + 0.5, -(R + 8.1))
+    for x in (-(xin + P), -xin, xin, xin + P):
+        topvia1(top, x, -(R + 8.5))
+    vss_fill(top, "TM2", reg2, sig2, 2.0, 2.0)
+    for y in (R + 10.0, -(R + 5.0)):
+        rect(top, "TV2", -0.45, y - 0.45, 0.45, y + 0.45)
+    return {"top_Ap": yT["p"], "top_Bp": yT["p"], "top_An": yTn, "top_Bn": yTn}, ring
 
 
 def th_lanes():
     bs, bo, vb = bootstrap_sw(), boost_sw(), vbh_block()
     top = gdstk.Cell("th_lanes")
     bus, ring = array(top)
-    # the vbh block goes below the lane columns, the bottom rails below it
-    vy = -146.0 - (vb.tracks["vss"] + 35.1)
-    yb0 = vy + vb.bottom - 2.0
-    Y_BOT.update(vss=yb0, vdd=yb0 - 2.0, inn=yb0 - 4.0)
     # lane column, top to bottom; unit origin y chosen so Tp's and Tn's b tracks meet the top-plate buses
     units = []
     bo_h = bo.cell.bounding_box()[1][1]      # unit tops above their origin
@@ -532,6 +647,13 @@ def th_lanes():
     units.append(("Sn2", bs, y, {"a": "inn", "b": "bn", "ck": "phi1", "ckb": "phi1b"}))
     y -= 2.6 + bs_h
     units.append(("Sn1", bs, y, {"a": "inn", "b": "bn", "ck": "phi1", "ckb": "phi1b"}))
+    # the top rails 15 um above Sp1's channel; the vbh block (its XCHB's top) 5.4 um below Sn1's origin, the
+    # bottom rails below it
+    y0 = units[3][2] + bs.chan_top + 15.0
+    Y_TOP.update(vss=y0, vdd=y0 + 2.0, vcm=y0 + 4.0, inp=y0 + 6.0)
+    vy = y - 5.4 - (vb.tracks["vss"] + 35.1)
+    yb0 = vy + vb.bottom - 2.0
+    Y_BOT.update(vss=yb0, vdd=yb0 - 2.0, inn=yb0 - 4.0)
     lane_nets = {"A": {}, "B": {}}
     for lane, d in (("A", -1), ("B", 1)):
         X = lambda x: d * (XL + x)
@@ -557,35 +679,17 @@ def th_lanes():
             yb, yb2 = bus[key], yt + bo.tracks["b"]
             xb = X(BUS_X[net])
             rect(top, "M4", xb - 0.4, min(yb, yb2) - 0.8, xb + 0.4, max(yb, yb2) + 0.8)
-        # bottom plates: Metal5 bus into the lane, Via4 onto the bp / bn Metal4 bus
-        for net, key in (("bp", "bot_%sp" % lane), ("bn", "bot_%sn" % lane)):
-            via(top, "M4", X(BUS_X[net]), bus[key])
-    # the array's buses out to the lanes
-    lx_out = {"A": -(XL + BUS_X["topp"]), "B": XL + BUS_X["topp"]}
-    for key, yb in bus.items():
-        kind, net = key.split("_")
-        lane = net[0]
-        cols = [(i - 2.5) * P + (-OFF if lane == "A" else OFF) for i in range(1, 5)]
-        if kind == "top":
-            xe = -(XL + BUS_X["topp" if net[1] == "p" else "topn"]) if lane == "A" else XL + BUS_X["topp" if net[1] == "p" else "topn"]
-            x0, x1 = min(cols + [xe]), max(cols + [xe])
-            rect(top, "TM1", x0 - 1.0, yb - 1.0, x1 + 1.0, yb + 1.0)
-            topvia1(top, xe, yb)
-            via(top, "M4", xe, yb)
-        else:
-            xe = -(XL + BUS_X["bp" if net[1] == "p" else "bn"]) if lane == "A" else XL + BUS_X["bp" if net[1] == "p" else "bn"]
-            x0, x1 = min(cols + [xe]), max(cols + [xe])
-            rect(top, "M5", x0 - 0.5, yb - 0.5, x1 + 0.5, yb + 0.5)
     # rails and trunks (Metal3) across both lanes, ports labelled at the axis
     xr = XL + BUS_X["phi1e"] + 1.0
     for net, yr in list(Y_TOP.items()) + list(Y_BOT.items()):
         rect(top, "M3", -xr, yr - 0.5, xr, yr + 0.5)
         for d in (-1, 1):
             via(top, "M3", d * (XL + BUS_X[net]), yr)
-    # vbh block below the array, its output fed from the axis
+    # vbh block below the lane columns, its output fed from the axis to both lanes' vbh buses on Metal5 in the gap
+    # between the block and Sn1, far from the top-plate buses
     vx = -vb.width / 2
     top.add(gdstk.Reference(vb.cell, (vx, vy)))
-    yv = -ring - 15.0
+    yv = y - 2.7
     ytv = vy + vb.tracks["vbh"]
     via(top, "M3", 0.0, ytv)
     rect(top, "M4", -0.4, ytv, 0.4, yv)

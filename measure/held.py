@@ -38,8 +38,8 @@ EXPECTED_GAIN = 0.74          # held differential over pin differential: buffer 
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
 LANE_GAIN = 0.86              # held differential over the lanes' input differential, no buffer: Cs/(Cs + Ctop) with
-                              # Cs 0.5 pF and the drawn top plate's 80 fF (the top switch's junction and wiring, from
-                              # the extraction: docs/notes/th-lanes-layout.md), 0.5/0.58 = 0.862
+                              # Cs 0.5 pF and the drawn top plate's some 85 fF (the top switch's junction and wiring,
+                              # from the extraction; lanebw at tt held 0.855), 0.5/0.585 = 0.855
 LANES = {"a": ("topa_p", "topa_n", "xdut.phia2"), "b": ("topb_p", "topb_n", "xdut.phib2")}
 
 

@@ -16,10 +16,15 @@ private configuration listing one cell (build/h1/, not committed).
   schematic). The boost capacitor lies beside the channel, its plates taken down to the ct and cb tracks.
 - Sampling capacitors: each 0.5 pF capacitor is four 9.07 um cmim units (schematic changed to match:
   cells/sampler_lane.spice), 16 units in a 4 x 4 core whose every capacitor has its centroid at the
-  array's centre, lane B's units the mirror of lane A's, ringed by 20 dummies with both plates on vss.
-  Top plates: TopMetal1 units, a TopVia2 each onto its column's TopMetal2 line, the lines to TopMetal1
-  buses above (p) and below (n) the array. Bottom plates: a Via4 each onto a Metal4 column line, to Metal5
-  buses.
+  array's centre, ringed by 20 dummies with both plates on vss. Lane A's units fill the upper-left and
+  lower-right quadrants, lane B's the mirror quadrants; in a quadrant each column of two units is one
+  capacitor (p outer, n inner), so the two lanes' units meet only across the array's axes, where the
+  pitch opens from 13 to 18.82 um for a grounded TopMetal1 cross (and a grounded TopMetal2 strip on the
+  vertical axis). Top plates: TopMetal1 units, a TopVia2 each onto its column's one TopMetal2 line, which
+  passes over no other capacitor's unit; above the array each lane's buses go straight out to its own
+  side, below it the lanes cross once near the axis (A over on TopMetal2, B under on Metal5, a grounded
+  TopMetal1 plate between); a TopMetal2 pair on each side joins a lane's buses above and below. Bottom
+  plates: a Via4 each onto a Metal4 column line, to Metal5 buses.
 - Lanes: eight unit cells a column (Sp1 Sp2 Hp Tp above the array's axis, Tn Hn Sn2 Sn1 below), lane B's
   column the mirror of lane A's about the array's axis. Sixteen vertical Metal4 buses over each column
   carry every net of the lane and drop Via3 onto the unit cells' port tracks; the phase buses (phi1eb
@@ -28,10 +33,23 @@ private configuration listing one cell (build/h1/, not committed).
 - inp and vcm enter at the top on the cell's axis, inn at the bottom, and run to both lanes' buses over
   equal lengths; vbh leaves the vbh block on the axis (Metal4 up, a Metal5 strap out to both lanes).
 
-## Known asymmetry
-- The array's p-side top-plate buses of A and B cross the whole array, so they lie at two heights
-  (4 um apart); lane B's topp Metal4 stub is 4 um longer than lane A's (likewise topn). Some 4 um of
-  0.8 um Metal4 crossing five Metal3 tracks of the Tp unit: well under 0.1 fF.
+## Lane-to-lane coupling of the top plates (fixed)
+- Seen: with the chain on the extracted lanes, `signoff sim signoff/ullage.toml kick --corner tt` gave
+  8.31 mV (limit 0.4), and the lane bench's 240 MHz anchor voided its run (the held fundamental 5 % over
+  -1 dBFS x the hold transition's gain). Cause: C(topa_p, topb_p) 12.95 fF and C(topa_n, topb_n) 16.05 fF
+  in the first array (the TopMetal1 buses of A and B 2 um apart over some 60 um, the TopMetal2 column
+  lines of both lanes side by side in every column, and A and B units of one polarity next to each
+  other). When lane B starts tracking, its top plates jump by its held value while lane A holds, and
+  lane A's held value moves by (Cpp + Cnn - Cpn - Cnp) / 2 / 580 fF = 2.3 % of lane B's.
+- Fix (layout/th_lanes.py, the arrangement above): pp 0.03, nn 0.06, pn 0.01, np 0.02 fF (Magic's C
+  extraction; it counts side coupling within 8 um, so the figure rests on the grounded shields wherever
+  the lanes meet). Cost: the cell grew from 1.07e5 to 1.18e5 um2 (the lanes 9 um further out, XL 57 um),
+  each top plate carries some 8 fF more wire (to vss), p-n coupling inside a lane 5.6 fF (was 1.3);
+  lanebw at tt 3.17 GHz with the resized clkgen (3.26 before the change), held gain 0.856 (unchanged). After it: kick at tt on the
+  extracted lanes (see docs/review.md), the lane bench's anchors hold at tt (R_on bottom 17.9, top
+  20.1 ohm).
+- Lane A's and B's top-plate wiring agree within 0.1 fF a polarity, bottom plates within 0.3 fF (a
+  grounded Metal5 line, placed by measurement, evens them).
 
 ## Failures seen (and fixed)
 - Metal4 area (M4.d, 0.144 um2): the 0.29 um pads of stacked Via3/Via4 were too small (drc of the
