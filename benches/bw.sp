@@ -4,6 +4,8 @@ bw: small-signal tracking bandwidth from held samples, clock running (design rev
 * lands on its own bin (8, 13, 3, 14, 5, 15, 27, 4, 7, 6, 9). measure.held reads each lane's held
 * amplitude of each tone against the lowest tone's, interpolates -3 dB in log f, and fails when the
 * lowest tone is more than 1 dB off the expected held gain. Not .ac, and no node inside a lane.
+* Step ceiling 8 ps (31 points a period of the 4.03 GHz tone): at tt on the extracted lanes it gave
+* 2.3726 GHz against 2.3747 at 4 ps, in 8.5 against 11.2 CPU-min (2026-12-20; review D4).
 .include cells/ullage_top.spice
 .include benches/fixture.spice
 .param nsamp=67 tskip=25n tone_a=0.01
@@ -42,6 +44,6 @@ Vn9 sn9 sn10 dc 0 sin(0 {-2*tone_a} {tone_f9})
 Vn10 sn10 0 dc 0.6 sin(0.6 {-2*tone_a} {tone_f10})
 .save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .control
-tran 1p 294.5n 0 4p
+tran 2p 294.5n 0 8p
 write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

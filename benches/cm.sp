@@ -1,30 +1,31 @@
 cm: buffer output common mode, untrimmed, idle and over full swing; net DC current into each pin
-* Two transients from the operating point, clock running: idle (no input signal) and a full-scale
-* (0.8 Vppd) 240 MHz tone. The output CM, (v(outp) + v(outn))/2, is averaged over 100 ns from 100 ns:
-* 25 whole clock periods and 24 whole tone periods. err_mV is the larger distance from 0.6 V.
-* The net DC current into each input pin is the source current averaged over the same window.
+* One transient from the operating point, clock running: idle (no input signal) until 100 ns, then a
+* full-scale (0.8 Vppd) 240 MHz tone from 100 ns (its sine starts at phase 0: no step). The output CM,
+* (v(outp) + v(outn))/2, is averaged idle over 52-100 ns (12 whole clock periods) and with the tone over
+* 150-250 ns (25 whole clock periods, 24 whole tone periods); err_mV is the larger distance from 0.6 V.
+* The net DC current into each input pin is the source current averaged over the tone's window.
+* The CMFB loop (UGB 2.3-4.7 MHz, time constant some 50 ns) is still settling from the clock's start in
+* the idle window and from the tone's start in the tone's: both windows read no better than settled.
+* (Two 200 ns runs, each averaged over 100-200 ns, until 2026-12-20: 400 ns of chain a corner against
+* 250 now; review D4.)
 .include cells/ullage_top.spice
 .include benches/fixture.spice
-.param fin=240e6 amp=0
-Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin})
-Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin})
+.param fin=240e6 amp=0.2 ton=100n
+Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin} {ton})
+Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin} {ton})
 .save v(xdut.xchain.outp) v(xdut.xchain.outn) v(sp) v(sn) v(inp) v(inn)
 .control
-tran 5p 200n 0 10p
+tran 5p 250n 0 10p
 let cm = (v(xdut.xchain.outp)+v(xdut.xchain.outn))/2
-meas tran cm_idle avg cm from=100n to=200n
-let e1 = 1e3*abs(cm_idle-0.6)
-set e1v = "$&e1"
-alterparam amp=0.2
-reset
-tran 5p 200n 0 10p
-let cm = (v(xdut.xchain.outp)+v(xdut.xchain.outn))/2
+meas tran cm_idle avg cm from=52n to=100n
+meas tran cm_swing avg cm from=150n to=250n
 let ipp = (v(sp)-v(inp))/50
 let ipn = (v(sn)-v(inn))/50
-meas tran cm_swing avg cm from=100n to=200n
-meas tran ip avg ipp from=100n to=200n
-meas tran in avg ipn from=100n to=200n
-let e1 = $e1v
+meas tran ip avg ipp from=150n to=250n
+meas tran in avg ipn from=150n to=250n
+meas tran sp_lo min v(sp) from=150n to=250n
+meas tran sp_hi max v(sp) from=150n to=250n
+let e1 = 1e3*abs(cm_idle-0.6)
 let e2 = 1e3*abs(cm_swing-0.6)
 let err = (e1 + e2 + abs(e1 - e2))/2
 let ipu = 1e6*ip
@@ -36,4 +37,8 @@ echo "ipin_p_uA = $&ipu"
 echo "ipin_n_uA = $&inu"
 let ipmax = (abs(ipu) + abs(inu) + abs(abs(ipu) - abs(inu)))/2
 echo "ipin_max_uA = $&ipmax"
+* anchor: the tone is on in its window (a source that never started would read as a quiet swing)
+if (sp_hi - sp_lo) < 0.79
+  echo "Error: the tone at the pin source spans $&sp_lo to $&sp_hi V, not 0.8 Vpp"
+end
 .endc

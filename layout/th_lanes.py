@@ -657,6 +657,7 @@ def th_lanes():
     lane_nets = {"A": {}, "B": {}}
     for lane, d in (("A", -1), ("B", 1)):
         X = lambda x: d * (XL + x)
+        reach = {}                             # net -> (lowest, highest) unit port track on its bus
         for name, row, yo, ports in units:
             if d > 0:
                 top.add(gdstk.Reference(row.cell, (XL, yo)))
@@ -667,13 +668,23 @@ def th_lanes():
                     continue
                 net = ports.get(port, port)
                 via(top, "M3", X(BUS_X[net]), yo + ty)
+                lo, hi = reach.get(net, (yo + ty, yo + ty))
+                reach[net] = (min(lo, yo + ty), max(hi, yo + ty))
                 if port in ("a", "b"):
                     via(top, "M3", X(BUS_X[net]) + d * 0.0, yo + ty)
-        # buses: the long ones from the bottom rails to the top rails
+        # buses: the long ones from the bottom rails to the top rails; the input trunk's only as far as its
+        # switches: inp from its top rail down to the lower Sp unit, inn from its bottom rail up to the upper
+        # Sn unit (run the full height, each carried some 220 fF of wire, and the buffer settled slower from
+        # the other lane's track start: kick 0.46 mV at ff_hot; design note th-lanes-layout)
         for net, bx in BUS_X.items():
             if net in ("topp", "topn"):
                 continue
-            rect(top, "M4", X(bx) - 0.4, Y_BOT["inn"] - 0.6, X(bx) + 0.4, Y_TOP["inp"] + 0.6)
+            y0, y1 = Y_BOT["inn"] - 0.6, Y_TOP["inp"] + 0.6
+            if net == "inp":
+                y0 = reach["inp"][0] - 0.6
+            elif net == "inn":
+                y1 = reach["inn"][1] + 0.6
+            rect(top, "M4", X(bx) - 0.4, y0, X(bx) + 0.4, y1)
         # top plates: TopMetal1 bus to a TopVia1 stack down to the short topp / topn Metal4 bus
         for net, key, yt in (("topp", "top_%sp" % lane, y_tp), ("topn", "top_%sn" % lane, y_tn)):
             yb, yb2 = bus[key], yt + bo.tracks["b"]

@@ -66,15 +66,16 @@ the level shifters' source VSD 0.33 V at ss_cold (0.4 V budget missed); M5's dra
 the outputs' lowest level 0.318 V at ff_hot (0.35 V target missed; every rating holds); top plates
 >= 0.088 V.
 
-Not built yet (listed in `signoff/pending`): the chain on the extracted lanes (the SFDR-240 and
-bandwidth rows are "extracted lanes"), a fault planted through the layout script, the model
-(`model_fit`, `ti_sfdr`), the correction logic and its flow, the datasheet, and the third lane.
+Not built yet (listed in `signoff/pending`): the model (`model_fit`, `ti_sfdr`), the correction logic
+and its flow, the datasheet, and the third lane. Every chain row simulates the lanes as drawn: Magic's
+extraction of `layout/th_lanes.py`, each device's fingers written as one instance
+(`layout/merge_fingers.py`).
 
 ## Commands
 
     make test     # the test command: the measurement code's tests (pytest), then the sign-off runs
     make sim      # the typical chain bench: single-lane SFDR at 30 MHz, tt, with all its figures
-    make layout   # th_lanes drawn: build/gds/th_lanes.gds (gdstk and the kit's KLayout PCells)
+    make layout   # th_lanes drawn (build/gds/th_lanes.gds) and extracted (build/extracted/th_lanes_merged.spice)
 
 `make test` needs `signoff`, the sign-off command of this machine: it is a tool the project needs,
 not part of it. It draws the lanes, runs `signoff run signoff/lanes.toml` (the drawn lanes: DRC, LVS,
@@ -91,7 +92,7 @@ their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --c
 | folder | what |
 |---|---|
 | `cells/` | the blocks, hand-written SPICE, one a file: `fe_buffer` (with `level_shift`), `cmfb`, `th_lanes` (with `sampler_lane`, `bootstrap_sw`, `boost_sw`), `clkgen`, and `ullage_top` (wiring; `ullage_chain` is its part below the clock generators) |
-| `layout/` | `th_lanes.py`, the gdstk script that draws the lanes; `plot_layout.py` makes the layout's PNG |
+| `layout/` | `th_lanes.py`, the gdstk script that draws the lanes; `merge_fingers.py` writes their extraction with each device's fingers as one instance (the netlist the benches simulate); `plot_layout.py` makes the layout's PNG |
 | `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up, `clocks_lanes.spice` the clk and skew benches' |
 | `measure/` | raw reader, held samples, SFDR, phase margin, device ratings and margins (tests in `tests/`) |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps of the kit (`make tables`) |

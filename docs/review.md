@@ -35,15 +35,15 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3) |
 | C4 | the kick reference copies the wiring by hand | `kick` at tt before the layout; the same wiring in both chains | fixed: `ullage_chain` (cells/ullage_top.spice) is the wiring below the clock generators with each lane's phases as ports; `ullage_top` and the kick bench's two references instantiate it. `signoff sim ... kick --corner tt`: 0.16976 mV, as before the change (0.169758 mV) |
 | C5 | the stack's and plates' margins are thin and not printed | stretch rows from the `soa` bench at every corner: `ls_vsd_margin` (0.4 V), `m5_drain` (1.6 V), `out_low` (0.35 V), `top_plates_low` (0 V) | printed. `signoff sim ... soa --corner ss_cold`: level-shifter source VSD 0.331 V (below its 0.4 V budget: the stretch row shows it unmet; the review's read was 0.36 V), M5's drain 1.483 V, output 0.374 V, top plates 0.051 V; at tt 0.689 / 1.381 / 0.358 / 0.104 V |
-| C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), so they take the extracted lanes with the layout key; for now the chain configuration simulates the lanes' schematic (D4), so the rows hold on the lanes' schematic load: `signoff sim ... clk`: sample order 92.8 / 130.4 / 133.7 / 66.5 ps, non-overlap (phases) 74.3 / 89.6 / 88.9 / 62.9 ps, track window 1.772 / 1.690 / 1.687 / 1.821 ns (tt / ss_cold / ss_hot / ff_hot). On the extracted loads: open (pending, lanes-layout) |
+| C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | fixed: the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), and the chain configuration now takes the lanes extracted (fingers merged, D4), so the rows are timed on the extracted loads. On them the first clkgen missed: `signoff sim ... clk --corner tt` phase window 102.3 ps (50-100), track window 1.561 ns (1.6): the drawn lanes put 92-146 fF of wire on each phase line (20 fF assumed) and some 25-45 fF on the boosters' inner nets. Four recorded cuts (design note clkgen-extracted-loads): drivers scaled per line and drawn in 4 um fingers, phi2 / phi2b interlocked on phi1 / phi1b themselves through a 280 ohm RC, the boosters' Mx1 (3 to 8 um) and Mtg (12 to 24 um) and boost_sw's delay inverter (1 / 0.5 to 3 / 1.5 um). `signoff sim ... clk` at tt / ss_cold / ss_hot / ff_hot after the lanes' shielded array (commit cbf2883): sample order 71.0 / 98.8 / 100.9 / 50.8 ps, phase window 70.1 / 91.0 / 89.9 / 55.4 ps, track window 1.742 / 1.646 / 1.631 / 1.814 ns, bottom switches open 67-117 ps after the sampling instant, switch non-overlap 232-416 ps. Thin: 5.4 ps of phase window at ff_hot, 31 ps of track window at ss_hot |
 
 ## Review of the plan for extraction, model and logic (D1, D3, D4)
 
 | id | finding | shown by | result |
 |---|---|---|---|
 | D1 | the sampling instant is phi1eb's rise | clock rows timed on the top-switch gate through vcm + Vth, with the lanes' load; the skew row | fixed: phi1eb's driver is the matched, sharp one (sixteen 4 um pMOS, six 2 um nMOS a lane), phi1e its light mirror; comments corrected (design note clkgen-sampling-edge). Vth is the kit's PSP `vth` of a nominal replica of the switch at each corner (0.503 V at tt). phi1eb rises in 21 ps at tt (20-80 %), the top switch opens 91 ps after ck. New rows: `bottom_after_sample` (top switches open before the first bottom switch: 99-181 ps), `bottom_after_hold` (158-301 ps), `switch_nonoverlap` (the last bottom switch off to the first hold switch on: 236-361 ps; the hold switch's gate crosses vbh + Vth only once its booster lifts it), each 0 minimum; the row `nonoverlap` keeps the architecture's phase window (phi1 fall to phi2 rise, 50-100 ps). The layout's phi1eb buses are mirror images (design note th-lanes-layout) |
-| D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone, in the `.ci/run` of 593ced7: 2.68-3.54 GHz (worst ss_hot), SIGNOFF PASS for the lanes. The bottom plates are labelled in the top cell, so probes reach them under a layout fault. The fault `lanes_bottom_gate_fixed` (`build = "make layout"`): on the lane bench at ss_hot its extraction gave R_on 737.7 ohm (clean 25.1), but that bench voids both copies on its schematic-era gain window (see lanes-layout); it is aimed at `lane_bandwidth` in `signoff/lanes.toml` instead |
-| D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. New benches, one run each (CPU-min on a loaded machine): `cmm` 0.1 a sample (30 samples 3.2), `sfdr240m` 7.6 a sample on the schematic (8 samples 64), `skew` 2.2 a sample (30 samples 65), `ramp` 3.4-5.1 a corner, `clk` 1.6 a corner, `lanebw` (extracted lanes) 10.5 a corner at a 16 ps step ceiling (22 at 4 ps). The chain on the extracted lanes does not fit: `sfdr240m` on the extracted lanes ran past signoff's 30-minute time-out in all 8 samples (8 at once on the machine), and one `sfdr240` at tt ran past 19 CPU-min against some 5 on the schematic (the extracted lanes have each finger as a device: 714 transistors against 280 instances, and 1738 capacitors) |
+| D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone. The chain's benches reach nets inside the drawn lanes by the names the top cell gives them (the bottom plates, and since this change the bottom-plate switches' gates xa_xsp1_g and kin, which LVS alone can't name: Sp1 and Sp2 are alike and in parallel). The fault in the drawn lanes is `tests/faults/lanes_phi1eb_loaded.patch` with `build = "make layout"`: some 220 fF more on lane A's phi1eb line (a Metal4 plate over a grounded Metal3 plate), LVS-clean, so the chain's extraction takes it; `signoff sim ... skew --corner tt --samples 2` on a patched copy: lane_skew 17.0 and 17.6 ps (2.36), caught. The first try (every bottom switch's boost capacitor strapped to vss) killed the lanes, and every anchor voided it |
+| D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. One run each (CPU-min, 2026-12-20, on a machine shared with other runs): `cmm` 0.1 a sample (30 samples 3.2), `ramp` 3.4-5.1 a corner, `clk` about 1 a corner, `lanebw` 2.4 a corner on the merged extraction (10.5 with every finger a device), `sfdr240` at tt 8.7 on the extracted lanes with fingers merged (8.4 on the lanes' schematic; with every finger a device it ran past 19), `kick` 15 at tt, `bw` 8.5 at an 8 ps step ceiling (11.2 at 4 ps; f3db 2.3726 against 2.3747 GHz), `skew` 0.85 a sample at a 2 ps step (1.5 at 1 ps; three samples within 0.004 ps), `offset` 1.0 a sample on four held samples from 17 ns (1.6 on eight from 25 ns; lane_mV within 4 uV), `cm` one 250 ns run (two of 200 ns before). What made the extracted chain fit: layout/merge_fingers.py writes Magic's netlist with each device's fingers as one instance with m (714 transistors to 217 instances; the same nets and capacitors; the kit's mismatch model scales with m as with fingers), and signoff matches it to the schematic (`extracted` key). A 10 ps step ceiling for sfdr240 was tried and not taken: 7.4 against 8.7 CPU-min, but SFDR moved 0.4 dB |
 
 ## Crossings (issue: crossed corners), outside CI
 
@@ -58,10 +58,14 @@ signoff/crossings.toml BENCH --corner C`, on the lanes' schematic:
 - `lane`: bottom R_on 12.0-22.6 ohm (most at ss_hot_bcs), top R_on 14.4-22.9 ohm, hold residual
   <= 3.3e-4 mV; every row held at the crossings run (the lane bench takes 6-8 CPU-min a corner).
 - `ramp` at the supply crossings: inside the bench at every corner (C2).
-- `clk` (after the D1 change): at ten crossings the track window was 1.68-1.84 ns (least at
-  ss_hot_bcs), the switch non-overlap 229-357 ps and the bottom-switch orderings positive, all met;
-  the log kept only each run's last four rows, so sample_order and the phase non-overlap there were
-  not read, and fs_cold ran past signoff's 30-minute time-out while a CI run held every core: open.
+- `clk` (after the D1 change, on the lanes' schematic): at ten crossings the track window was
+  1.68-1.84 ns, the switch non-overlap 229-357 ps and the bottom-switch orderings positive; the log
+  kept only each run's last four rows, and fs_cold ran past signoff's time-out while a CI run held
+  every core. Run again after C6 (2026-12-20, commit cbf2883, the chain configuration on the extracted
+  lanes, all eleven crossings, every row read): sample order 48.4-106.4 ps (least ff_cold_wcs), phase
+  window 56.0-85.7 ps (50-100; least ff_cold_hi), switch non-overlap 216-433 ps, bottom switches open
+  58-117 ps after the sampling instant and close 134-294 ps after the hold switches open, track window
+  1.608-1.830 ns (1.6; least ss_hot_bcs, 8 ps to spare). Every row held.
 Nothing that was read failed at a crossing.
 
 ## Mismatch rows (project rows, fixed seeds, every sample)

@@ -48,6 +48,16 @@ private configuration listing one cell (build/h1/, not committed).
   lanebw at tt 3.17 GHz with the resized clkgen (3.26 before the change), held gain 0.856 (unchanged). After it: kick at tt on the
   extracted lanes (see docs/review.md), the lane bench's anchors hold at tt (R_on bottom 17.9, top
   20.1 ohm).
+- Then kick at ff_hot still missed: 0.461 mV (tt 0.336; the lanes' schematic with the same clkgen 0.179
+  at tt). Runs of the kick bench at tt with classes of the extraction's capacitors left out (a scratch
+  copy of the netlist, not committed): without the capacitors between lane A's and lane B's nets 0.329,
+  without those on vbh 0.341 (and with 100 pF added on vbh 0.314), without those on the top plates
+  other than to vss 0.355, without those on inp / inn 0.233 mV. So the input trunk's wire (250 fF on
+  each of inp and inn, the lanes' Metal4 buses running the column's whole height) slows the buffer's
+  settling from the other lane's track start, whose plates arrive at vbh, not at the input's level.
+  Fix: the inp bus stops at the lower Sp unit, inn at the upper Sn unit (141 and 158 fF); kick 0.269 /
+  0.255 / 0.321 mV at tt / ss_hot / ff_hot (`signoff sim ... kick`, 2026-12-20); the clock rows did
+  not move (phase lines within 0.5 fF).
 - Lane A's and B's top-plate wiring agree within 0.1 fF a polarity, bottom plates within 0.3 fF (a
   grounded Metal5 line, placed by measurement, evens them).
 
