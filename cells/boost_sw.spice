@@ -9,7 +9,7 @@
 * Nodes: ct boost cap top, cb boost cap bottom, g switch gate, x gate of Mtg, y cascode tap,
 * ckm and ckd the delayed copy of ckb, cbm the NOR's stack node.
 * Ratings (architecture, device ratings): g and ct reach 1.5 VDD (1.9 V at ff_hot). The pMOS on
-* ct have their well on ct; Mtg's gate follows cb, so its VGS stays within -1.2 V; the g pull-down
+* ct have their well on ct; Mtg's gate follows cb up to VDD - Vth, so its VGS stays near -1.1 V; the g pull-down
 * has an hv cascode; the switch's VGS is 1.5 VDD - V(a), 1.1-1.3 V.
 .subckt boost_sw a b ck ckb vdd vss
 * main switch: 36 um, as the bootstrapped unit (top-plate switch <= 40 ohm at ss_cold/ss_hot)
@@ -37,11 +37,14 @@ XMct  ct g  vdd ct  sg13_lv_pmos w=4u l=0.13u ng=2
 * connects the boost cap to g in track (gate x); 24 um, as in bootstrap_sw
 XMtg  g  x  ct  ct  sg13_lv_pmos w=24u l=0.13u ng=8
 * x to cb in track (gate ck): cb is still at 0 when track starts, so Mtg turns on hard (VGS -VDD)
-* and g follows ct up to about VDD; x then rises with cb, so Mtg's VGS stays within -1.2 V; 8 um, as
-* in bootstrap_sw (Mtg's 24 um of gate and the drawn x's wire)
+* and g follows ct up to about VDD; x then follows cb only to VDD - Vth (about 0.75 V), so Mtg's VGS
+* stays near -1.1 V at ff_hot (rating 1.6 V); 8 um, as in bootstrap_sw (Mtg's 24 um of gate and the
+* drawn x's wire). No Mx2 here (gate g, holding x at cb as in bootstrap_sw): with x at cb its gate sat
+* at the boosted level with source and drain at VDD, channel off, and in the first cycle after the
+* clock starts (the boost cap not yet back at VDD, g at 1.68 V) its VGB passed the 1.6 V rating at
+* ff_hot (ramp bench, sign-off run of f615514); removed, ramp and soa hold (design note
+* clkgen-extracted-loads)
 XMx1  x  ck cb  vss sg13_lv_nmos w=8u l=0.13u ng=2
-* keeps x at cb once cb > VDD - Vth (gate g); only a gate to hold
-XMx2  x  g  cb  vss sg13_lv_nmos w=1u l=0.13u ng=1
 * x to VDD in hold (gate ck): turns Mtg off once ct is back at VDD
 XMpx  x  ck vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * g pull-down: hv cascode (gate VDD) over an lv switch on ckb, as in bootstrap_sw (this edge is

@@ -357,7 +357,7 @@ def bootstrap_sw():
 
 
 def boost_sw():
-    """boost_sw (cells/boost_sw.spice): 16 MOS and the 0.35 pF boost capacitor."""
+    """boost_sw (cells/boost_sw.spice): 15 MOS and the 0.35 pF boost capacitor."""
     r = Row("boost_sw")
     r.tap("p", "vss")
     r.gap(0.4)
@@ -367,7 +367,6 @@ def boost_sw():
     r.mos(pcell("nmos", w="1.5u", l="0.25u", ng="1"), "ckm", "ckb", "vss")    # Md1n
     r.mos(pcell("nmos", w="3u", l="0.13u", ng="1"), "ckd", "ckm", "vss")      # Md2n
     r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "x", "ck", "cb")          # Mx1
-    r.mos(pcell("nmos", w="1u", l="0.13u", ng="1"), "x", "g", "cb")           # Mx2
     r.gap(0.4)
     r.tap("p", "vss")
     # n-well on vdd: the NOR's pMOS, the delay inverters' pMOS, Mpx, and the tie

@@ -32,3 +32,14 @@ lanes: sample order 50.5-100.5 ps, bottom switches open 67-117 ps after the samp
 ss_hot (1.814 at ff_hot). Thin: the phase window's 5 ps at ff_hot and the track window's 31 ps at
 ss_hot. The lanes' phase buses are the larger lever (shorter, spaced, shielded), left for a later cut
 of the layout.
+
+**Then** (the sign-off run of f615514, `.ci/run` on a clean clone): every clock row held, but
+`startup_ratings` counted 8 at ff_hot: boost_sw's Mx2 (gate g, bulk at ground, x and cb at VDD) in
+the hold switches, VGB 1.680 V against 1.6 V, 2 ns after the clock started in the ramp bench's runs.
+The stopped clock leaves the hold switches' boost capacitor below VDD (ct 0.66 V), so the first boost
+lifts g to 1.68 V only (1.85-1.87 V in steady state), where Mx2's channel is off and its VGB counts;
+in steady state its channel is on. Cut 1, boost_sw's delay inverter back to 2 / 1 um or 1 / 0.5 um:
+track window 1.589 / 1.471 ns at ss_hot (1.6), not taken. Cut 2: Mx2 removed from boost_sw (x then
+stops at VDD - Vth in track, Mtg's VGS near -1.1 V at ff_hot): `signoff sim ... ramp --corner ff_hot`
+0 violations; soa at ff_hot and ss_cold 0; clk track window 1.636 ns at ss_hot, phase window
+55.2-90.7 ps.
