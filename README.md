@@ -26,45 +26,46 @@ bootstrapped by two levels of cascoded followers fed through level shifters.
 
 ## Results
 
-The chain's rows on the lanes' schematic, from the `signoff run signoff/ullage.toml` that `.ci/run`
-made on a clean clone of commit 593ced7 (2026-12-20, 8 cores, 87 min in all; spec check 4406 s,
-faults 78 s), over the corners of the specification: tt (27 C, 1.2 V / 3.3 V), ss_cold (-40 C,
--5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). That run's one failed row, `startup_ratings`, was a
-time-step check of the ramp bench at tt and ff_hot (0 violations at ss_cold and ss_hot); the bench's
-step pacer was mended after it (`signoff sim signoff/ullage.toml ramp`, all four corners: 0 violations,
-every run accepted; docs/review.md, C2). The drawn lanes (`th_lanes`, `layout/th_lanes.py`) are DRC and LVS clean and meet
-their bandwidth row extracted (`signoff run signoff/lanes.toml` in the same `.ci/run`: SIGNOFF PASS,
-2.68-3.54 GHz, worst ss_hot); the chain does not simulate them yet (pending: lanes-layout). A run leaves
-every corner's figure in `build/signoff/ullage/spec/table.md`. Plots: `docs/plots/` (the CMFB loop and
-the 240 MHz held spectrum from a sign-off run of 2026-12-19; the lanes' layout).
+The chain's rows from the `signoff run signoff/ullage.toml` that `.ci/run` made on a clean clone of
+commit 2bb3f5f (2026-12-20, 8 cores, HOME empty), over the corners of the specification: tt (27 C,
+1.2 V / 3.3 V), ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). Every chain bench
+simulates the drawn lanes extracted (Magic's C extraction of `layout/th_lanes.py`, fingers merged);
+fe_buffer, cmfb and clkgen are not drawn and run from their schematics, which is why signoff words
+its statuses "met on the schematic". Verdict SIGNOFF OPEN: every row is met but `model_fit`, whose
+bench is not built (pending). The drawn lanes are DRC and LVS clean and meet their own bandwidth row
+(`signoff run signoff/lanes.toml`, same `.ci/run`: SIGNOFF PASS, 2.80-3.71 GHz, worst ss_hot). A run
+leaves every corner's figure in `build/signoff/ullage/spec/table.md`. Plots: `docs/plots/` (the CMFB
+loop and the 240 MHz held spectrum from a sign-off run of 2026-12-19, on the lanes' schematic; the
+lanes' layout).
 
 | row | limit | worst (corner) | range over corners | status |
 |---|---|---|---|---|
-| single-lane SFDR, 30 MHz, -1 dBFS (`sfdr_30m`) | >= 66 dBc, tt | 76.0 dBc (tt) | - | met |
-| single-lane SFDR, 240 MHz, -1 dBFS (`sfdr_240m`) | >= 60 dBc | 74.8 dBc (ss_hot) | 74.8-84.2 | met on the schematic lanes; extracted lanes pending |
-| tracking bandwidth, held samples (`bandwidth`) | >= 1.0 GHz | 2.76 GHz (ss_hot) | 2.76-3.21 | met on the schematic lanes; extracted lanes pending |
-| the drawn lanes' bandwidth, extracted (`lane_bandwidth`, signoff/lanes.toml) | >= 1.0 GHz | 2.68 GHz (ss_hot) | 2.68-3.54 | met, extracted |
-| track-mode noise, differential (`noise`) | <= 300 uV rms, tt and hot | 227 uV (ff_hot) | 204-227 | met |
-| CMFB phase margin (`cmfb_pm`) | >= 55 deg | 76.8 deg (ff_hot) | 76.8-84.4 | met |
-| output common mode, idle and full swing (`out_cm`) | <= 30 mV from 0.6 V | 2.8 mV (ss_hot) | 1.4-2.8 | met |
-| power, 3.3 V and 1.2 V (`power`) | <= 90 mW, tt | 39.5 mW (tt) | - | met |
-| kickback, DC +/-FS and a full-scale 240 MHz tone (`kickback`) | <= 0.4 mV | 0.202 mV (ff_hot) | 0.173-0.202 | met |
-| device ratings, +FS, -FS, +0.5 dB (`ratings`) | 0 | 0 | 0 at every corner | met |
-| lane-to-lane offset sigma, 30 mismatch samples (`lane_offset`, stretch) | <= 1.5 mV, tt | 0.55 mV | - | met |
+| single-lane SFDR, 30 MHz, -1 dBFS (`sfdr_30m`) | >= 66 dBc, tt | 75.8 dBc (tt) | - | met, extracted lanes |
+| single-lane SFDR, 240 MHz, -1 dBFS (`sfdr_240m`) | >= 60 dBc | 75.8 dBc (ff_hot) | 75.8-82.5 | met, extracted lanes |
+| tracking bandwidth, held samples (`bandwidth`) | >= 1.0 GHz | 2.12 GHz (ss_hot) | 2.12-2.49 | met, extracted lanes |
+| the drawn lanes' bandwidth alone (`lane_bandwidth`, signoff/lanes.toml) | >= 1.0 GHz | 2.80 GHz (ss_hot) | 2.80-3.71 | met, extracted |
+| track-mode noise, differential (`noise`) | <= 300 uV rms, tt and hot | 227 uV (ff_hot) | 204-227 | met (the bench's own lumped load for the lanes: 0.5 pF and 0.22 pF on each output, no switches) |
+| CMFB phase margin (`cmfb_pm`) | >= 55 deg | 76.8 deg (ff_hot) | 76.8-84.4 | met (the cmfb bench: buffer and CMFB loop with a lumped lane load) |
+| output common mode, idle and full swing (`out_cm`) | <= 30 mV from 0.6 V | 4.0 mV (ss_hot) | 2.2-4.0 | met, extracted lanes |
+| power, 3.3 V and 1.2 V (`power`) | <= 90 mW, tt | 41.6 mW (tt) | - | met, extracted lanes |
+| kickback, DC +/-FS and a full-scale 240 MHz tone (`kickback`) | <= 0.4 mV | 0.319 mV (ff_hot) | 0.242-0.319 | met, extracted lanes |
+| device ratings, +FS, -FS, +0.5 dB (`ratings`) | 0 | 0 | 0 at every corner | met, extracted lanes |
+| lane-to-lane offset sigma, 30 mismatch samples (`lane_offset`, stretch) | <= 1.5 mV, tt | 0.45 mV | - | met, extracted lanes |
 | model against transistors (`model_fit`); interleaved SFDR on the model (`ti_sfdr`, stretch) | <= 2 dB; >= 55 dBc | - | - | not built |
 
-Project rows from the design reviews, same run: the closing lane's top-plate switches open 66.5-133.7
-ps before the opening lane's phi1 rises (timed on the switches' gates through vcm + Vth, the sampling
-edge being phi1eb's rise); phase non-overlap 62.9-89.6 ps (50-100); switch non-overlap 236-361 ps,
-bottom switches open 99-181 ps after the top ones and close 158-301 ps after the hold switches open;
-track window >= 1.69 ns; bottom switch <= 20.6 ohm, top switch <= 21.0 ohm at the slow corners (40);
-hold residual 1.2e-4 mV (0.1); net DC current into each input pin 0.08-4.4 uA (10). Mismatch at tt:
-lane skew within 1.12 ps in all 30 samples (2.36), sigma 0.57 ps (0.8, stretch); output CM within
-5.1 mV of 0.6 V in all 30 samples (30); 240 MHz SFDR 77.6-78.8 dBc in 8 samples on a 31-sample record
-(60). Printed only (stretch): the buffer's DC deviation 0.14-1.68 mV (1 mV target missed at ss_cold);
-the level shifters' source VSD 0.33 V at ss_cold (0.4 V budget missed); M5's drain <= 1.48 V (1.6);
-the outputs' lowest level 0.318 V at ff_hot (0.35 V target missed; every rating holds); top plates
->= 0.088 V.
+Project rows from the design reviews, same run, on the extracted lanes: the closing lane's top-plate
+switches open 52.7-103.6 ps before the opening lane's phi1 rises (timed on the switches' gates through
+vcm + Vth, the sampling edge being phi1eb's rise); phase non-overlap 55.2-90.7 ps (50-100); switch
+non-overlap 228-408 ps, bottom switches open 69-120 ps after the top ones and close 143-286 ps after
+the hold switches open; track window >= 1.636 ns (1.6, ss_hot); bottom switch <= 24.1 ohm, top switch
+<= 24.8 ohm at the slow corners (40); hold residual 8.7e-4 mV (0.1); net DC current into each input
+pin 0.11-4.3 uA (10); ramps and the unbiased state: 0 violations at every corner. Mismatch at tt: lane
+skew within 1.73 ps in all 30 samples (2.36), sigma 0.61 ps (0.8, stretch); output CM within 5.1 mV of
+0.6 V in all 30 samples (30); 240 MHz SFDR 80.1-81.0 dBc in 8 samples on a 31-sample record (60).
+Printed only (stretch): the buffer's DC deviation 0.14-1.68 mV (1 mV target missed at ss_cold); the
+level shifters' source VSD 0.33 V at ss_cold (0.4 V budget missed); M5's drain <= 1.48 V (1.6); the
+outputs' lowest level 0.330 V at ff_hot (0.35 V target missed; every rating holds); top plates
+>= 0.28 V.
 
 Not built yet (listed in `signoff/pending`): the model (`model_fit`, `ti_sfdr`), the correction logic
 and its flow, the datasheet, and the third lane. Every chain row simulates the lanes as drawn: Magic's

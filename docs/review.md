@@ -5,8 +5,9 @@ test or run, and that run's result. Figures from `signoff run signoff/ullage.tom
 figures from one bench at one corner name `signoff sim signoff/ullage.toml BENCH --corner C`. All
 runs of the R table are on the schematic. "Sign-off run" in the R table is the one of 2026-12-19,
 made by `.ci/run` on a clean clone of commit 223a725 (spec check 1031 s, planted fault 416 s, 8 cores);
-figures of an earlier run say so. The sign-off run of 2026-12-20 (`.ci/run` on a clean clone of
-593ced7) is named where it is cited. The
+figures of an earlier run say so. The sign-off runs of 2026-12-20 (`.ci/run` on a clean clone of
+593ced7; and of 2bb3f5f, the first with every chain bench on the extracted lanes) are named where
+they are cited. The
 second review's cases are in the second review's own document (`doc/design_review.rst`).
 
 | id | finding | shown by | result |
@@ -21,7 +22,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
 | R9 | an unbiased state overstresses M6 | the `ramp` bench: the unbiased state and supply ramps in both orders, at the corner's supplies and both supply crossings (row `startup_ratings`, 0) | fixed (review of the first chain, C2, below) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | the `skew` bench: both clock generators driving the lanes under mismatch, 30 samples at tt (rows `lane_skew`, every sample within 2.36 ps, and `lane_skew_sigma`, stretch, 0.8 ps); the model's `ti_sfdr` | skew built: `signoff sim ... skew --corner tt` (30 samples, the lanes' schematic): -1.12 to +0.87 ps, sigma 0.572 ps, each lane's delay 91.4 ps (design note clkgen-sampling-edge: a first cut with each matched driver one wide device gave 2.26 ps in sample 1; the drivers are now many independent fingers). The bandwidth-mismatch half and `ti_sfdr` come with the model (pending) |
-| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | open: the whole `.ci/run` on a clean clone of 593ced7 (2026-12-20, 8 cores, HOME empty, CI=true) took 87 min, over the 60-minute budget and under CI's 120: pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 11 min (lanebw 4 corners, about 11 CPU-min each), `signoff run signoff/ullage.toml` spec check 4406 s, faults 78 s; 610 CPU-min in all. The longest runs are kick (some 20 CPU-min a corner, three chains), cm (two 200 ns runs, some 12 CPU-min a corner), and the mismatch sets: offset 30 samples, skew 30 (2.2 CPU-min each), sfdr240m 8 (some 8 CPU-min each). On a 2-core machine the run would not fit CI's time. The chain on the extracted lanes does not fit at all (D4) |
+| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | met: the whole `.ci/run` on a clean clone of 2bb3f5f (2026-12-20, 8 cores, HOME empty, CI=true) took 54.7 min (343 CPU-min): pip and pytest about 1 min, `make layout` (PCells drawn, extraction, fingers merged) about 2 min, `signoff run signoff/lanes.toml` SIGNOFF PASS with its spec check 163 s, `signoff run signoff/ullage.toml` spec check 2409 s and faults 604 s (three patched copies, the lanes' one with 30 skew samples). The run of f615514 an hour earlier: 52.4 min, spec 2280 s (its faults overlapped with runs of mine). Before this session the same `.ci/run` took 87-98 min on the lanes' schematic (593ced7, 94e8f68). What brought it down, with the chain now on the extracted lanes: the fingers merged (D4), `lanebw` 2.4 against 10.5 CPU-min a corner, and the shorter forms of skew, offset, cm and bw (D4). Its longest runs: kick, some 15 CPU-min a corner (three chains, three cases; `signoff sim ... kick --corner tt` alone), then the chain transients of sfdr30, sfdr240, bw and the sfdr240m samples, 8-9 CPU-min each. On a 2-core machine it would not fit CI's time |
 
 ## Review of the first chain (C1-C6)
 
@@ -31,11 +32,11 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | id | finding | shown by | result |
 |---|---|---|---|
 | C1 | a fresh machine can't run `make sim` | `make sim` on a fresh clone with an empty HOME | fixed: `requirements.txt` pins the versions run (numpy 2.4.6, scipy 1.17.1, spicelib 1.6.4, pygmid 1.2.12, pytest 9.2.0, matplotlib 3.11.2, gdstk 1.0.2); `make sim`, `make pytest`, `make signoff` and `make layout` install them first (target `deps`). `make sim` on a fresh clone of 593ced7 with an empty HOME (2026-12-20): exit 0, prints `sfdr_dBc` 76.02 at tt, 16.8 min (pip, `make layout`, one chain transient) |
-| C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). In the sign-off run of 593ced7 the row held at ss_cold and ss_hot, but measure.ratings refused the tt and ff_hot runs: one step after the clock started was 410 / 422 ps, over its tclk/10 (ngspice passed over one of the pacer's tclk/20 breakpoints); a pacer by breakpoints at tclk/40 did no better (408 / 429 ps in the last quiet nanosecond), so the pacer is now a 2.5 GHz sine charging 1 pF from tckon, whose charge ngspice's error control follows: `signoff sim signoff/ullage.toml ramp` at tt, ss_cold, ss_hot and ff_hot then gave `violations_startup` 0 (every run accepted) Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures) |
-| C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3) |
+| C2 | the unbiased state overstresses the stack at a supply crossing; no supply ramp | the `ramp` bench (row `startup_ratings`, 0 at every corner): ramps of vdd33 then vdd12 and the reverse over 1 us each, ibias last, the clock after, and the unbiased state, each at the corner's supplies and at (3.465 V, 1.14 V) and (3.135 V, 1.26 V) | fixed: with the bias absent fe_buffer holds ctl at ground and runs the level shifters from a standby current off vdd33 that fades over about 1 us once ibias arrives; the CMFB turns its second stage off (design note unbiased-state, with two failed cuts). `signoff sim ... ramp`: `violations_startup` 0 at tt, ss_cold, ss_hot and ff_hot (3.4-5.1 CPU-min a corner). In the sign-off run of 593ced7 the row held at ss_cold and ss_hot, but measure.ratings refused the tt and ff_hot runs: one step after the clock started was 410 / 422 ps, over its tclk/10 (ngspice passed over one of the pacer's tclk/20 breakpoints); a pacer by breakpoints at tclk/40 did no better (408 / 429 ps in the last quiet nanosecond), so the pacer is now a 2.5 GHz sine charging 1 pF from tckon, whose charge ngspice's error control follows: `signoff sim signoff/ullage.toml ramp` at tt, ss_cold, ss_hot and ff_hot then gave `violations_startup` 0 (every run accepted) Before the fix, `signoff sim ... soa --corner ss_cold --at vdd33=3.465`: 8 violations. cmfb, buffer and noise at tt and ss_cold unchanged (the note's figures). On the extracted lanes with the resized boosters, the sign-off run of f615514 counted 8 at ff_hot (boost_sw's Mx2, VGB 1.68 V in the first cycle after the clock starts); Mx2 removed, the sign-off run of 2bb3f5f: 0 at every corner |
+| C3 | the planted fault is voided, not caught | the faults check of `signoff run` | fixed: two faults move a figure across its limit on a short bench, anchors unchanged. `tests/faults/cmfb_miller_cut.patch` (Miller capacitor 5.5 to 0.54 pF): `cmfb_pm` 16.3 deg at tt on a patched copy (limit 55). `tests/faults/clkgen_weak_phi1eb.patch` (one 4 um pMOS of the sixteen in phi1eb's driver): `sample_order` -36.3 / -46.6 / -49.9 / -24.3 ps at tt / ss_cold / ss_hot / ff_hot on a patched copy (clean 92.8 / 130.4 / 133.7 / 66.5, limit 0), no run voided. A third, through the layout script (D3): `tests/faults/lanes_bottom_gate_fixed.patch` (every bottom-plate switch's boost capacitor strapped to vss, so its gate is a fixed level): see D3. The first chain's fault, which killed lane A and patched the lanes' schematic, is removed: the anchors void it (a crash) and the chain no longer takes the lanes from a schematic that the drawn lanes replace (D3). In the sign-off run of 2bb3f5f: faults 3 of 3 caught (604 s): `cmfb_miller_cut`, `clkgen_weak_phi1eb` (re-cut for the resized clkgen) and `lanes_phi1eb_loaded` through the layout script (D3) |
 | C4 | the kick reference copies the wiring by hand | `kick` at tt before the layout; the same wiring in both chains | fixed: `ullage_chain` (cells/ullage_top.spice) is the wiring below the clock generators with each lane's phases as ports; `ullage_top` and the kick bench's two references instantiate it. `signoff sim ... kick --corner tt`: 0.16976 mV, as before the change (0.169758 mV) |
 | C5 | the stack's and plates' margins are thin and not printed | stretch rows from the `soa` bench at every corner: `ls_vsd_margin` (0.4 V), `m5_drain` (1.6 V), `out_low` (0.35 V), `top_plates_low` (0 V) | printed. `signoff sim ... soa --corner ss_cold`: level-shifter source VSD 0.331 V (below its 0.4 V budget: the stretch row shows it unmet; the review's read was 0.36 V), M5's drain 1.483 V, output 0.374 V, top plates 0.051 V; at tt 0.689 / 1.381 / 0.358 / 0.104 V |
-| C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | fixed: the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), and the chain configuration now takes the lanes extracted (fingers merged, D4), so the rows are timed on the extracted loads. On them the first clkgen missed: `signoff sim ... clk --corner tt` phase window 102.3 ps (50-100), track window 1.561 ns (1.6): the drawn lanes put 92-146 fF of wire on each phase line (20 fF assumed) and some 25-45 fF on the boosters' inner nets. Four recorded cuts (design note clkgen-extracted-loads): drivers scaled per line and drawn in 4 um fingers, phi2 / phi2b interlocked on phi1 / phi1b themselves through a 280 ohm RC, the boosters' Mx1 (3 to 8 um) and Mtg (12 to 24 um) and boost_sw's delay inverter (1 / 0.5 to 3 / 1.5 um). `signoff sim ... clk` at tt / ss_cold / ss_hot / ff_hot after the lanes' shielded array (commit cbf2883): sample order 71.0 / 98.8 / 100.9 / 50.8 ps, phase window 70.1 / 91.0 / 89.9 / 55.4 ps, track window 1.742 / 1.646 / 1.631 / 1.814 ns, bottom switches open 67-117 ps after the sampling instant, switch non-overlap 232-416 ps. Thin: 5.4 ps of phase window at ff_hot, 31 ps of track window at ss_hot |
+| C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | fixed: the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), and the chain configuration now takes the lanes extracted (fingers merged, D4), so the rows are timed on the extracted loads. On them the first clkgen missed: `signoff sim ... clk --corner tt` phase window 102.3 ps (50-100), track window 1.561 ns (1.6): the drawn lanes put 92-146 fF of wire on each phase line (20 fF assumed) and some 25-45 fF on the boosters' inner nets. Four recorded cuts (design note clkgen-extracted-loads): drivers scaled per line and drawn in 4 um fingers, phi2 / phi2b interlocked on phi1 / phi1b themselves through a 280 ohm RC, the boosters' Mx1 (3 to 8 um) and Mtg (12 to 24 um) and boost_sw's delay inverter (1 / 0.5 to 3 / 1.5 um). `signoff sim ... clk` at tt / ss_cold / ss_hot / ff_hot after the lanes' shielded array (commit cbf2883): sample order 71.0 / 98.8 / 100.9 / 50.8 ps, phase window 70.1 / 91.0 / 89.9 / 55.4 ps, track window 1.742 / 1.646 / 1.631 / 1.814 ns, bottom switches open 67-117 ps after the sampling instant, switch non-overlap 232-416 ps. Thin: 5.4 ps of phase window at ff_hot, 31 ps of track window at ss_hot. In the sign-off run of 2bb3f5f (after boost_sw's Mx2 was removed for the ramp's ratings, design note clkgen-extracted-loads): sample order 52.7-103.6 ps, phase window 55.2-90.7 ps, track window 1.636-1.815 ns, every clock row met at the four corners |
 
 ## Review of the plan for extraction, model and logic (D1, D3, D4)
 
@@ -75,17 +76,18 @@ Nothing that was read failed at a crossing.
 - `sfdr_240m_mismatch` (`sfdr240m`, a coherent 31-sample record, 8 samples at tt): `signoff sim ...
   sfdr240m --corner tt`: 72.6-74.3 dBc (limit 60), with the clock generator before D1.
 - `lane_skew`: R10's line.
+- In the sign-off run of 2bb3f5f, on the extracted lanes: `cm_mismatch` 0.16-5.09 mV (30 samples),
+  `sfdr_240m_mismatch` 80.1-81.0 dBc (8 samples), `lane_skew` 0.05-1.73 ps in all 30 samples (2.36),
+  sigma 0.61 ps (0.8), `lane_offset` sigma 0.45 mV (1.5, 30 samples).
 
 ## Open from this table
-- The chain on the extracted lanes (pending row lanes-layout): the layout key of `th_lanes` in
-  `signoff/ullage.toml` waits until a chain transient on the extracted lanes fits CI's time (D4); with
-  it come the lane bench's gain window for the drawn lanes (0.865 against its 0.9-1.0), the chain's
-  expected held gain with the drawn top plate's load, the clock rows on the extracted loads (C6), and
-  the read of the extracted chain's waveforms (the buffer's ringing at each track start).
-- The drawn top plates carry some 86 fF each (22 fF to vcm, 13 fF to the other lane's top plate,
-  6.8 fF to phia1e; design note th-lanes-layout): more than the architecture's quiet top plates want.
-- A fault planted through the layout script that degrades a figure without killing the lanes (C3,
-  D3; pending row lanes-fault).
 - The level shifters' source VSD at ss_cold, 0.331 V against its 0.4 V budget (C5, stretch row
-  `ls_vsd_margin`); every rating and row holds.
-- The clk bench at the crossings since the D1 change (pending row crossings-clk).
+  `ls_vsd_margin`); the buffer's DC deviation 1.68 mV at ss_cold (1 mV target) and the outputs' lowest
+  level 0.330 V at ff_hot (0.35 V target), stretch rows; every rating and row holds.
+- Thin clock margins on the extracted lanes: the phase window's 5.2 ps at ff_hot, the track window's
+  36 ps at ss_hot and 8 ps at the ss_hot_bcs crossing (C6, crossings). The lanes' sixteen full-height
+  Metal4 buses carry 92-150 fF of wire on each phase line; shorter, spaced buses are the larger lever.
+- The drawn top plates still carry some 85 fF each (about 34 fF to vss, 11 fF to vcm, the top switch's
+  junction), against the schematic's 26 fF: the chain's held gain is 0.71 (0.76 on the schematic).
+- The buffer's ringing at each track start on the extracted load: read in the design note
+  extracted-fingers-merged.
