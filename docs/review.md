@@ -66,7 +66,10 @@ signoff/crossings.toml BENCH --corner C`, on the lanes' schematic:
   lanes, all eleven crossings, every row read): sample order 48.4-106.4 ps (least ff_cold_wcs), phase
   window 56.0-85.7 ps (50-100; least ff_cold_hi), switch non-overlap 216-433 ps, bottom switches open
   58-117 ps after the sampling instant and close 134-294 ps after the hold switches open, track window
-  1.608-1.830 ns (1.6; least ss_hot_bcs, 8 ps to spare). Every row held.
+  1.608-1.830 ns (1.6; least ss_hot_bcs, 8 ps to spare). Every row held. Again on 2bb3f5f (the input
+  trunk shortened, boost_sw without Mx2): sample order 49.9-108.6 ps, phase window 55.8-85.4 ps, switch
+  non-overlap 212-424 ps, bottom switches open 60-119 ps after the sampling instant and close 135-296
+  ps after the hold switches open, track window 1.614-1.832 ns (least ss_hot_bcs). Every row held.
 Nothing that was read failed at a crossing.
 
 ## Mismatch rows (project rows, fixed seeds, every sample)
@@ -89,5 +92,6 @@ Nothing that was read failed at a crossing.
   Metal4 buses carry 92-150 fF of wire on each phase line; shorter, spaced buses are the larger lever.
 - The drawn top plates still carry some 85 fF each (about 34 fF to vss, 11 fF to vcm, the top switch's
   junction), against the schematic's 26 fF: the chain's held gain is 0.71 (0.76 on the schematic).
-- The buffer's ringing at each track start on the extracted load: read in the design note
-  extracted-fingers-merged.
+- The buffer's ringing at each track start on the extracted load (ff_hot, full-scale 240 MHz tone):
+  44-58 mV some 200-300 ps after each track start, within 2 mV by 478 ps and 0.19 mV at +1.8 ns, the
+  sampling instant at some 2.09 ns (design note extracted-fingers-merged): settled, kept here to watch.

@@ -23,17 +23,30 @@ fingers would give, on the pessimistic side).
 8.7 CPU-min, SFDR 80.5 dBc, held gain 0.710 (on the lanes' schematic, the same hour: 8.4 CPU-min,
 78.1 dBc, 0.758); `lanebw` 2.4 CPU-min against 10.5 with every finger a device.
 
-**What the extraction moved** (schematic figure from the sign-off run of 593ced7, extracted figure
-from `signoff sim` at tt this session unless a corner is named):
-- held gain (the chain's, at 240 MHz): 0.758 to 0.710: each top plate carries some 85 fF (the top
-  switch's junction and wiring) against the schematic's 26 fF; measure.held's expected gain is 0.74.
-- `bandwidth` (`bw`): 2.76-3.21 GHz over the corners on the schematic; 2.37 GHz at tt extracted (limit 1.0).
-- `sfdr_240m`: 78.1 to 80.5 dBc at tt.
-- `kickback`: 0.17 mV to 8.31 mV with the first array (the lanes' top plates coupled, design note
-  th-lanes-layout), 0.336 mV after the shielded array, 0.269 mV with the input trunk shortened (limit
-  0.4; ff_hot 0.461 then 0.321).
-- the clock rows: the phase lines' wiring broke the phase and track windows until clkgen was resized
-  (design note clkgen-extracted-loads).
-- `lane_skew`: on the extracted lanes three samples at tt gave 0.37-0.45 ps, with a systematic part of
-  some 0.4 ps between the lanes (schematic: 0.12-0.59 ps on the same seeds).
-The sign-off run's figures at every corner are in docs/review.md and README.
+**What the extraction moved**, row by row: the sign-off run of 593ced7 (lanes' schematic, the first
+clkgen) against the sign-off run of 2bb3f5f (extracted lanes; clkgen and the boosters resized for
+them, design note clkgen-extracted-loads), worst corner each:
+- `sfdr_30m` 76.0 to 75.8 dBc (tt); `sfdr_240m` 74.8 (ss_hot) to 75.8 dBc (ff_hot), range 75.8-82.5.
+- `bandwidth` 2.76 (ss_hot) to 2.12 GHz (ss_hot): each top plate carries some 85 fF against 26 fF,
+  and the chain's held gain falls from 0.76 to 0.71 (measure.held's expected gain is 0.74).
+- `kickback` 0.202 (ff_hot) to 0.319 mV (ff_hot). On the way: 8.31 mV at tt with the first array
+  (the lanes' top plates coupled), 0.461 mV at ff_hot with the input trunk's full-height buses
+  (design note th-lanes-layout).
+- `out_cm` 2.8 to 4.0 mV (ss_hot; and cm is now one 250 ns run, its idle window earlier: review D4);
+  `pin_current` 4.4 to 4.3 uA; `power` 39.5 to 41.6 mW (the larger clkgen).
+- `ron_bottom` 20.6 to 24.1 ohm, `ron_top` 21.0 to 24.8 ohm (ss_hot); `hold_settle` 1.2e-4 to 8.7e-4 mV.
+- Clock rows, on the extracted loads: sample order 66.5 to 52.7 ps least, phase window 62.9-89.6 to
+  55.2-90.7 ps, track window 1.69 to 1.636 ns least.
+- Mismatch at tt: `lane_skew` 1.12 to 1.73 ps worst of 30, sigma 0.57 to 0.61 ps; `lane_offset`
+  sigma 0.55 to 0.45 mV; `sfdr_240m_mismatch` 77.6-78.8 to 80.1-81.0 dBc; `cm_mismatch` 5.1 mV both.
+- `noise` and `cmfb_pm` run on their own lumped lane loads and did not move (227 uV, 76.8 deg).
+
+**The buffer's output at each track start, extracted load, ff_hot** (the cm bench's deck with a
+`write` added, a scratch copy not committed, `signoff sim ... --corner ff_hot` on 2bb3f5f): idle, the
+differential output moves 1.2 mV at each track start (peak some 210 ps after phi2 falls) and is back
+within 1 mV by 222 ps. With the full-scale 240 MHz tone, against a fit of the output to the input and
+its derivative over the quiet part of each half period (gain 0.370 from the source EMF, 61 ps), the
+output departs by 44-58 mV 200-300 ps after each track start (the other lane's plates arrive at vbh,
+not at the signal), is within 2 mV of the fit 466-478 ps after it, and within 0.19 mV at +1.8 ns; the
+sampling instant is some 2.09 ns after the track start. Settled well before it, as on the schematic
+(about 100 mV, settled within 0.3 ns there, by the review's read).
