@@ -58,6 +58,8 @@ signoff/crossings.toml BENCH --corner C`, on the lanes' schematic:
   output 0.405-0.791 V; every run held.
 - `lane`: bottom R_on 12.0-22.6 ohm (most at ss_hot_bcs), top R_on 14.4-22.9 ohm, hold residual
   <= 3.3e-4 mV; every row held at the crossings run (the lane bench takes 6-8 CPU-min a corner).
+  Again on 2bb3f5f with the extracted lanes: bottom R_on 13.2-27.3 ohm, top 15.9-28.2 ohm (most at
+  ss_hot_bcs; limit 40), hold residual <= 3.2e-3 mV (0.1); every row held.
 - `ramp` at the supply crossings: inside the bench at every corner (C2).
 - `clk` (after the D1 change, on the lanes' schematic): at ten crossings the track window was
   1.68-1.84 ns, the switch non-overlap 229-357 ps and the bottom-switch orderings positive; the log
