@@ -1,7 +1,7 @@
 """Merge the fingers of the extracted th_lanes into one instance per device, for the chain's benches.
 
 Magic extracts every finger of a multi-finger transistor as a device of its own: th_lanes comes out
-as 714 transistors, against 217 devices once the fingers that share all four nets are counted once.
+as 786 transistors, against 209 devices once the fingers that share all four nets are counted once.
 A chain transient with every finger runs several times longer than on the schematic (docs/review.md,
 D4), and the chain's benches would not fit CI's time. With `parasitics = "c"` a net is one node, so
 the fingers of a device are exactly in parallel; this script writes them as one instance with m=N:
@@ -19,6 +19,10 @@ no net is renamed. Fingers merge only where model, w, l, gate, bulk and the drai
 """
 import sys
 from collections import OrderedDict
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from measure.ratings import value  # noqa: E402  (the project's SPICE number reader)
 
 
 def parse_mos(tokens):
@@ -29,10 +33,9 @@ def parse_mos(tokens):
     return tokens[1:5], tokens[5], params
 
 
-def si(value):
-    """A SPICE number with the suffixes Magic writes (p, u, n, f) as a float."""
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-    return float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+def si(text):
+    """A SPICE number as Magic writes it (0.57p), in SI units."""
+    return value(text, {})
 
 
 def merge(lines):

@@ -62,6 +62,10 @@ private configuration listing one cell (build/h1/, not committed).
   grounded Metal5 line, placed by measurement, evens them).
 
 ## Failures seen (and fixed)
+- The clk bench on the extracted lanes voided its four bottom-switch rows: no vector v(xl.xa_xsp1_g)
+  (`signoff sim signoff/crossings.toml clk`, 2026-12-20). Sp1 and Sp2 are alike and in parallel, so
+  the match gives their gate nets no schematic name; the script now names each bootstrap unit's gate
+  on its Metal3 track in the top cell (xa_xsp1_g and kin), as it named the bottom plates.
 - Metal4 area (M4.d, 0.144 um2): the 0.29 um pads of stacked Via3/Via4 were too small (drc of the
   bootstrap_sw unit alone); pads are now 0.4 um square.
 - Port labels off their metal (Pin.g, and LVS: the top-plate ports had no net): the labels of
