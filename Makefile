@@ -7,7 +7,7 @@ PYTHON  ?= python3
 # requirements.txt into the interpreter that runs the benches' post scripts (design review C1)
 DEPS    := build/.deps-installed
 
-.PHONY: sim test deps pytest signoff layout tables plots clean
+.PHONY: sim test deps pytest signoff layout tables plots datasheet clean logic
 
 # The typical chain bench: single-lane SFDR at 30 MHz, tt, printed with all its figures.
 sim: $(DEPS) layout
@@ -39,10 +39,27 @@ layout: $(DEPS)
 	$(SIGNOFF) extract $(LANES) th_lanes -D lanes_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/th_lanes.spice build/extracted/th_lanes_merged.spice
 
+# The correction logic's bench by hand: rtl/ti_correct.sv under Icarus and Verilator against its twin
+# model/correct.py, every case in tests/cases/ti_correct/ (benches/ti_correct.py); run folder build/dev/logic.
+logic: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) logic --out build/dev/logic
+
 # gm/ID and delay tables from ngspice sweeps of the kit's models (sizing/README.md).
 tables: $(DEPS)
 	$(PYTHON) -m sizing.gmid
 	$(PYTHON) -m sizing.delay
+
+# The datasheet's generated parts from a sign-off run folder: the table in docs/datasheet.md
+# (docs/make_datasheet.py) and the plots in docs/plots (make_plots.py; the SFDR sweep's CSV is
+# docs/plots/sfdr_sweep.py's, the layout's PNG layout/plot_layout.py's). The run is named by the commit
+# that made it and its date (default: the day its report.json was written), e.g.
+#   make datasheet RUN=build/signoff/ullage COMMIT=2bb3f5f DATE=2026-12-20
+RUN    ?= build/signoff/ullage
+COMMIT ?= $(shell git rev-parse --short HEAD)
+DATE   ?=
+datasheet: $(DEPS)
+	$(PYTHON) docs/make_datasheet.py $(RUN) --commit $(COMMIT) $(if $(DATE),--date $(DATE))
+	$(PYTHON) docs/plots/make_plots.py $(RUN)/spec --commit $(COMMIT) $(if $(DATE),--date $(DATE))
 
 clean:
 	rm -rf build spec

@@ -10,9 +10,11 @@ cm: buffer output common mode, untrimmed, idle and over full swing; net DC curre
 * 250 now; review D4.)
 .include cells/ullage_top.spice
 .include benches/fixture.spice
-.param fin=240e6 amp=0.2 ton=100n
-Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin} {ton})
-Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin} {ton})
+* vicm: both sources' DC, 0.6 V (the datasheet's input condition); --at vicm=0.55,0.65 prints the output CM
+* that follows another input CM (review D5); err_mV stays the distance from 0.6 V, the row's
+.param fin=240e6 amp=0.2 ton=100n vicm=0.6
+Vsp sp 0 dc {vicm} sin({vicm} {2*amp} {fin} {ton})
+Vsn sn 0 dc {vicm} sin({vicm} {-2*amp} {fin} {ton})
 .save v(xdut.xchain.outp) v(xdut.xchain.outn) v(sp) v(sn) v(inp) v(inn)
 .control
 tran 5p 250n 0 10p
@@ -30,6 +32,10 @@ let e2 = 1e3*abs(cm_swing-0.6)
 let err = (e1 + e2 + abs(e1 - e2))/2
 let ipu = 1e6*ip
 let inu = 1e6*in
+let cmi = 1e3*cm_idle
+let cms = 1e3*cm_swing
+echo "out_cm_idle_mV = $&cmi"
+echo "out_cm_swing_mV = $&cms"
 echo "idle_err_mV = $&e1"
 echo "swing_err_mV = $&e2"
 echo "err_mV = $&err"

@@ -51,22 +51,9 @@ Vssn sn sn0 SIN(0 {-asig} {fin} 20n)
 Rsp  sp inp {rsrc}
 Rsn  sn inn {rsrc}
 
-* lane A phases: track while clkp is low; clkp rises at 2 ns + 4k
-*   phi1e falls 2.000 ns (sampling instant), phi1 falls 2.075 ns, phi2 rises 2.150 ns,
-*   phi2 falls 4.000 ns, phi1 and phi1e rise 4.100 ns; 25 ps edges
-Va1e  phia1e  0 PULSE(0 {vdd} 0.1n 25p 25p 1.875n 4n)
-Va1eb phia1eb 0 PULSE({vdd} 0 0.1n 25p 25p 1.875n 4n)
-Va1   phia1   0 PULSE(0 {vdd} 0.1n 25p 25p 1.950n 4n)
-Va1b  phia1b  0 PULSE({vdd} 0 0.1n 25p 25p 1.950n 4n)
-Va2   phia2   0 PULSE(0 {vdd} 2.15n 25p 25p 1.825n 4n)
-Va2b  phia2b  0 PULSE({vdd} 0 2.15n 25p 25p 1.825n 4n)
-* lane B: the same on the other clock edge (2 ns later)
-Vb1e  phib1e  0 PULSE(0 {vdd} 2.1n 25p 25p 1.875n 4n)
-Vb1eb phib1eb 0 PULSE({vdd} 0 2.1n 25p 25p 1.875n 4n)
-Vb1   phib1   0 PULSE(0 {vdd} 2.1n 25p 25p 1.950n 4n)
-Vb1b  phib1b  0 PULSE({vdd} 0 2.1n 25p 25p 1.950n 4n)
-Vb2   phib2   0 PULSE(0 {vdd} 4.15n 25p 25p 1.825n 4n)
-Vb2b  phib2b  0 PULSE({vdd} 0 4.15n 25p 25p 1.825n 4n)
+* lane A phases (track while phi1 is high; sampling at 2 ns + 4k) and lane B's, 2 ns later
+* (benches/phases_ideal.spice, shared with the model's lane tone run)
+.include benches/phases_ideal.spice
 
 Xdut inp inn topa_p topa_n topb_p topb_n vcm phia1 phia1b phia1e phia1eb phia2 phia2b
 + phib1 phib1b phib1e phib1eb phib2 phib2b vdd12 0 th_lanes

@@ -34,9 +34,9 @@ fe_buffer, cmfb and clkgen are not drawn and run from their schematics, which is
 its statuses "met on the schematic". Verdict SIGNOFF OPEN: every row is met but `model_fit`, whose
 bench is not built (pending). The drawn lanes are DRC and LVS clean and meet their own bandwidth row
 (`signoff run signoff/lanes.toml`, same `.ci/run`: SIGNOFF PASS, 2.80-3.71 GHz, worst ss_hot). A run
-leaves every corner's figure in `build/signoff/ullage/spec/table.md`. Plots: `docs/plots/` (the CMFB
-loop and the 240 MHz held spectrum from a sign-off run of 2026-12-19, on the lanes' schematic; the
-lanes' layout).
+leaves every corner's figure in `build/signoff/ullage/spec/table.md`. The datasheet,
+`docs/datasheet.md`, holds every row at every corner with its margin (generated from that run by
+`make datasheet`), the curves in `docs/plots/` and the four costs of the move to bulk.
 
 | row | limit | worst (corner) | range over corners | status |
 |---|---|---|---|---|
@@ -68,15 +68,16 @@ outputs' lowest level 0.330 V at ff_hot (0.35 V target missed; every rating hold
 >= 0.28 V.
 
 Not built yet (listed in `signoff/pending`): the model (`model_fit`, `ti_sfdr`), the correction logic
-and its flow, the datasheet, and the third lane. Every chain row simulates the lanes as drawn: Magic's
-extraction of `layout/th_lanes.py`, each device's fingers written as one instance
-(`layout/merge_fingers.py`).
+and its flow, the datasheet's interleaved-SFDR curve (from the model), and the third lane. Every chain
+row simulates the lanes as drawn: Magic's extraction of `layout/th_lanes.py`, each device's fingers
+written as one instance (`layout/merge_fingers.py`).
 
 ## Commands
 
     make test     # the test command: the measurement code's tests (pytest), then the sign-off runs
     make sim      # the typical chain bench: single-lane SFDR at 30 MHz, tt, with all its figures
     make layout   # th_lanes drawn (build/gds/th_lanes.gds) and extracted (build/extracted/th_lanes_merged.spice)
+    make datasheet RUN=build/signoff/ullage COMMIT=... DATE=...   # the datasheet's table and plots from a sign-off run
 
 `make test` needs `signoff`, the sign-off command of this machine: it is a tool the project needs,
 not part of it. It draws the lanes, runs `signoff run signoff/lanes.toml` (the drawn lanes: DRC, LVS,
@@ -99,4 +100,4 @@ their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --c
 | `sizing/` | gm/ID and delay tables from ngspice sweeps of the kit (`make tables`) |
 | `signoff/` | the configurations (`ullage.toml` the chain, `lanes.toml` the drawn lanes, `crossings.toml`), the locked limits (equal copies of the specification's) and `pending` |
 | `tests/` | pytest cases of the measurement code; `cases/` the project's own inputs; `faults/` the planted faults (patches) |
-| `docs/` | the review table (`review.md`), design notes (`notes/`), plots (`plots/`); `doc/design_review.rst` holds the second review's cases |
+| `docs/` | the datasheet (`datasheet.md`, its table by `make_datasheet.py`), the review table (`review.md`), design notes (`notes/`), plots (`plots/`, by `plots/make_plots.py`; the SFDR sweep by `plots/sfdr_sweep.py`); `doc/design_review.rst` holds the second review's cases |

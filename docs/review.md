@@ -38,13 +38,15 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | C5 | the stack's and plates' margins are thin and not printed | stretch rows from the `soa` bench at every corner: `ls_vsd_margin` (0.4 V), `m5_drain` (1.6 V), `out_low` (0.35 V), `top_plates_low` (0 V) | printed. `signoff sim ... soa --corner ss_cold`: level-shifter source VSD 0.331 V (below its 0.4 V budget: the stretch row shows it unmet; the review's read was 0.36 V), M5's drain 1.483 V, output 0.374 V, top plates 0.051 V; at tt 0.689 / 1.381 / 0.358 / 0.104 V |
 | C6 | the clock generator was sized for assumed loads | `clk` with the lanes as its load | fixed: the clk and skew benches instantiate `th_lanes` itself as the clock generators' load (20 fF of wire estimate on each phase line outside it), and the chain configuration now takes the lanes extracted (fingers merged, D4), so the rows are timed on the extracted loads. On them the first clkgen missed: `signoff sim ... clk --corner tt` phase window 102.3 ps (50-100), track window 1.561 ns (1.6): the drawn lanes put 92-146 fF of wire on each phase line (20 fF assumed) and some 25-45 fF on the boosters' inner nets. Four recorded cuts (design note clkgen-extracted-loads): drivers scaled per line and drawn in 4 um fingers, phi2 / phi2b interlocked on phi1 / phi1b themselves through a 280 ohm RC, the boosters' Mx1 (3 to 8 um) and Mtg (12 to 24 um) and boost_sw's delay inverter (1 / 0.5 to 3 / 1.5 um). `signoff sim ... clk` at tt / ss_cold / ss_hot / ff_hot after the lanes' shielded array (commit cbf2883): sample order 71.0 / 98.8 / 100.9 / 50.8 ps, phase window 70.1 / 91.0 / 89.9 / 55.4 ps, track window 1.742 / 1.646 / 1.631 / 1.814 ns, bottom switches open 67-117 ps after the sampling instant, switch non-overlap 232-416 ps. Thin: 5.4 ps of phase window at ff_hot, 31 ps of track window at ss_hot. In the sign-off run of 2bb3f5f (after boost_sw's Mx2 was removed for the ramp's ratings, design note clkgen-extracted-loads): sample order 52.7-103.6 ps, phase window 55.2-90.7 ps, track window 1.636-1.815 ns, every clock row met at the four corners |
 
-## Review of the plan for extraction, model and logic (D1, D3, D4)
+## Review of the plan for extraction, model and logic (D1-D5)
 
 | id | finding | shown by | result |
 |---|---|---|---|
 | D1 | the sampling instant is phi1eb's rise | clock rows timed on the top-switch gate through vcm + Vth, with the lanes' load; the skew row | fixed: phi1eb's driver is the matched, sharp one (sixteen 4 um pMOS, six 2 um nMOS a lane), phi1e its light mirror; comments corrected (design note clkgen-sampling-edge). Vth is the kit's PSP `vth` of a nominal replica of the switch at each corner (0.503 V at tt). phi1eb rises in 21 ps at tt (20-80 %), the top switch opens 91 ps after ck. New rows: `bottom_after_sample` (top switches open before the first bottom switch: 99-181 ps), `bottom_after_hold` (158-301 ps), `switch_nonoverlap` (the last bottom switch off to the first hold switch on: 236-361 ps; the hold switch's gate crosses vbh + Vth only once its booster lifts it), each 0 minimum; the row `nonoverlap` keeps the architecture's phase window (phi1 fall to phi2 rise, 50-100 ps). The layout's phi1eb buses are mirror images (design note th-lanes-layout) |
+| D2 | `model_fit` compared a noisy model with a noiseless transient, and a signed difference | the `model` bench at every corner | built so: `model.sfdr_err_dB` is the absolute difference between the model's SFDR and the chain's on the very record of sfdr240 (the tone of 64 periods in 67 samples, the same 67 held samples of each lane, each lane's sampling instants taken from the chain's own reads), the worse lane of each, with the model's noise and jitter off; both lanes' own differences are printed beside it. The noise terms are checked on their own against the noise bench's split, run inside the same bench: the model's 2kT/Cs (from its nominal 0.5 pF and the corner's temperature) against the bench's .noise of an RC, `ktc_err_dB` -0.04 dB at tt and -0.49 to +0.37 dB at the other corners (the kit's capacitor corners move Cs, the model keeps 0.5 pF), and the total, `noise_err_dB`, -0.20 to +0.15 dB (`signoff sim` of the bench with the chain read from the sign-off run of 2bb3f5f, 2026-12-20). Where the model stands against the chain: design note model-terms (0.53 / 2.85 / 1.63 / 0.59 dB at tt / ss_cold / ss_hot / ff_hot in those runs; ss_cold open, in `signoff/pending`) |
 | D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone. The chain's benches reach nets inside the drawn lanes by the names the top cell gives them (the bottom plates, and since this change the bottom-plate switches' gates xa_xsp1_g and kin, which LVS alone can't name: Sp1 and Sp2 are alike and in parallel). The fault in the drawn lanes is `tests/faults/lanes_phi1eb_loaded.patch` with `build = "make layout"`: some 220 fF more on lane A's phi1eb line (a Metal4 plate over a grounded Metal3 plate), LVS-clean, so the chain's extraction takes it; `signoff sim ... skew --corner tt --samples 2` on a patched copy: lane_skew 17.0 and 17.6 ps (2.36), caught. The first try (every bottom switch's boost capacitor strapped to vss) killed the lanes, and every anchor voided it |
 | D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. One run each (CPU-min, 2026-12-20, on a machine shared with other runs): `cmm` 0.1 a sample (30 samples 3.2), `ramp` 3.4-5.1 a corner, `clk` about 1 a corner, `lanebw` 2.4 a corner on the merged extraction (10.5 with every finger a device), `sfdr240` at tt 8.7 on the extracted lanes with fingers merged (8.4 on the lanes' schematic; with every finger a device it ran past 19), `kick` 15 at tt, `bw` 8.5 at an 8 ps step ceiling (11.2 at 4 ps; f3db 2.3726 against 2.3747 GHz), `skew` 0.85 a sample at a 2 ps step (1.5 at 1 ps; three samples within 0.004 ps), `offset` 1.0 a sample on four held samples from 17 ns (1.6 on eight from 25 ns; lane_mV within 4 uV), `cm` one 250 ns run (two of 200 ns before). What made the extracted chain fit: layout/merge_fingers.py writes Magic's netlist with each device's fingers as one instance with m (714 transistors to 217 instances; the same nets and capacitors; the kit's mismatch model scales with m as with fingers), and signoff matches it to the schematic (`extracted` key). A 10 ps step ceiling for sfdr240 was tried and not taken: 7.4 against 8.7 CPU-min, but SFDR moved 0.4 dB |
+| D5 | an AC-coupled input leaves the output CM outside its row | the datasheet's conditions; the output CM against input CMs of 0.55 and 0.65 V | written: the datasheet's input condition is a DC-coupled source with its CM at 0.6 V, and it says plainly that with an AC-coupled source `vcm` would come from the 1.2 V divider, move some 30 mV with the supply and carry the pins' residual current, outside the `out_cm` row, until `vcm` has a reference of its own. The cm bench now takes the sources' DC as a parameter (`vicm`, 0.6 V) and prints the output CM: at input CMs of 0.55 and 0.65 V the output CM was 547.5 / 647.1 mV idle at tt and 546.2 / 645.7 mV at ss_hot (2.5-4.3 mV below the input CM; a copy of the cm deck with the same parameter, `signoff sim ... --at vicm=0.55,0.65`, on 8b15c5a, 2026-12-20; datasheet, "Output common mode against the input common mode") |
 
 ## Crossings (issue: crossed corners), outside CI
 
