@@ -7,7 +7,7 @@ PYTHON  ?= python3
 # requirements.txt into the interpreter that runs the benches' post scripts (design review C1)
 DEPS    := build/.deps-installed
 
-.PHONY: sim test deps pytest signoff layout tables plots datasheet clean logic
+.PHONY: sim test deps pytest signoff layout tables plots datasheet clean logic flow
 
 # The typical chain bench: single-lane SFDR at 30 MHz, tt, printed with all its figures.
 sim: $(DEPS) layout
@@ -43,6 +43,11 @@ layout: $(DEPS)
 # model/correct.py, every case in tests/cases/ti_correct/ (benches/ti_correct.py); run folder build/dev/logic.
 logic: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) logic --out build/dev/logic
+
+# ti_correct through OpenROAD-flow-scripts on SG13G2, synthesis to the final report (flow/run.py, the
+# `flow` bench of signoff/ullage.toml): every output in build/flow, the figures printed at the end
+flow:
+	$(PYTHON) flow/run.py build/flow
 
 # gm/ID and delay tables from ngspice sweeps of the kit's models (sizing/README.md).
 tables: $(DEPS)

@@ -22,7 +22,6 @@ import sys
 import numpy as np
 
 from model import blocks, chain, describing, interleave, noise, spice
-from model.tone import Periodic
 
 TCLK0 = 1.01e-9     # s: clkp's first rise through vdd/2 in the chain's fixture (1 ns start, 20 ps edge)
 

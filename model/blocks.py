@@ -33,6 +33,7 @@ IDEAL_INSTANTS = (2.0125e-9, 4.0125e-9)   # s: lanes A and B sample at these + 4
 IDEAL_TCLK = 4e-9                        # (benches/phases_ideal.spice: phi1e half way down its 25 ps fall)
 RECORD_FIRST = 6                # the first sample after 25 ns (the chain's tskip): k = 6, lane A at 26 ns
 TONE_SAMPLES = 21               # samples a lane in the lanes' tone run
+BUFSW_SAMPLES = 31              # samples a lane in the buffer's run into switched lumped lanes
 STILL = ("vss", "0", "vdd12", "vcm")
 PIN_AMP = 0.1783                # V: its peak a pin (-1 dBFS; 0.8 Vppd full scale)
 
@@ -70,19 +71,6 @@ def lanes(env, levels=3):
     return out
 
 
-def _whole_periods(time, wave, freq, t_start, periods, n=4096):
-    t = t_start + np.arange(n * periods) / (n * freq)
-    return t, np.interp(t, time, wave)
-
-
-def _periodic(time, wave, freq, t_start, periods, n=512):
-    """The tone-periodic part of a waveform: its whole periods from t_start folded onto one (t_start
-    moved on to a whole number of periods from t = 0, so the grid's first point is a time k / freq)."""
-    t_start = np.ceil(t_start * freq - 1e-9) / freq
-    t = t_start + np.arange(n * periods) / (n * freq)
-    return Periodic(np.interp(t, time, wave).reshape(periods, n).mean(axis=0), freq)
-
-
 def buffer(env, rlane, clane, ctrunk):
     params = {"fin": FIN, "amp": PIN_AMP, "rlane": rlane, "clane": clane, "ctrunk": ctrunk}
     where, log = spice.run("buffer", spice.deck("buffer.sp"), env["SIGNOFF_DIR"], env,
@@ -106,16 +94,20 @@ def buffer(env, rlane, clane, ctrunk):
 
 def bufsw(env, lanes, ctrunk):
     """The buffer's describing function at the tone, as its lanes sample it: its outputs at the sampling
-    instants of two switched lumped lanes (model/decks/bufsw.sp), against the pin tone, 67 samples a
-    lane from 25 ns (the sfdr240 record's length and skip)."""
+    instants of two switched lumped lanes (model/decks/bufsw.sp), against the pin tone, BUFSW_SAMPLES a
+    lane from 25 ns (the sfdr240 record's skip)."""
     a = lanes["a"]
     params = {"fin": FIN, "amp": PIN_AMP, "rbot": a["rbot_mid"], "rtop": (a["rtop_p"] + a["rtop_n"]) / 2,
               "ctop": track.CS * (1 / abs(a["gain"]) - 1), "ctrunk": ctrunk}
     where, log = spice.run("bufsw", spice.deck("bufsw.sp"), env["SIGNOFF_DIR"], env, raws=["bufsw.raw"], params=params)
     raw = load(where / "bufsw.raw")
     omega = 2 * np.pi * FIN
-    instants = np.concatenate([first + IDEAL_TCLK * np.arange(RECORD_FIRST, RECORD_FIRST + 67) for first in IDEAL_INSTANTS])
+    instants = np.concatenate([first + IDEAL_TCLK * np.arange(RECORD_FIRST, RECORD_FIRST + BUFSW_SAMPLES)
+                               for first in IDEAL_INSTANTS])
     read = instants - 10e-12
+    if read.max() > raw.time[-1]:
+        raise spice.SpiceError(f"bufsw: the run stops at {raw.time[-1] * 1e9:.1f} ns, before its last sampling "
+                               f"instant {read.max() * 1e9:.1f} ns")
     y = np.interp(read, raw.time, raw["v(outp)"] - raw["v(outn)"])
     u = 2 * PIN_AMP * np.sin(omega * instants)
     du = 2 * PIN_AMP * np.cos(omega * instants)

@@ -8,7 +8,8 @@ model bufsw: the buffer into two switched lumped lanes, ideal phases, the sfdr24
 * phi2 is high, and ctop from the top plate to ground; the trunk's capacitance (ctrunk + cwire) sits
 * on each output. So the buffer meets the lanes' switched load, each track start's charge and its
 * settling, without the lanes' own devices (the model sets rbot, rtop, ctop from the lanes' run and
-* ctrunk from the extracted netlist). The model reads the buffer's outputs at the sampling instants.
+* ctrunk from the extracted netlist). The model reads the buffer's outputs at the sampling instants,
+* 31 a lane from 25 ns (the chain's tskip).
 .include benches/phases_ideal.spice
 .param fin=238.80597014925374e6 amp=0.1783 rbot=16.2 rtop=20.3 rhold=30 cs=0.5p ctop=85f ctrunk=47f cwire=20f
 .model swon sw vt={vdd/2} vh=0 ron=1e-3 roff=1e12
@@ -39,7 +40,7 @@ xan outn topa_n vcm vbh phia1 phia1e phia2 0 lumped_side
 xbp outp topb_p vcm vbh phib1 phib1e phib2 0 lumped_side
 xbn outn topb_n vcm vbh phib1 phib1e phib2 0 lumped_side
 .control
-tran 2p 294.5n 0 5p
+tran 2p 149n 0 5p
 write bufsw.raw v(inp) v(inn) v(outp) v(outn) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(phia2) v(phib2)
 .endc
 .end

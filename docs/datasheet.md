@@ -29,8 +29,11 @@ plain: bootstrapped and clock-boosted nMOS switches, a two-stage Miller op-amp f
 mode, one non-overlapping clock generator a lane. The move to bulk has four costs, stated below with
 their figures.
 
-Not in the IP: the SAR converter, the interleaving correction (offset and gain, not built yet), the
-reference for `vcm` (the input's own common mode is the reference) and the bias current source.
+Beside the analog chain, the IP holds the two lanes' digital offset and gain correction, `ti_correct`
+(synthesisable SystemVerilog, `rtl/ti_correct.sv`), which takes the SAR's two 10-bit codes a 250 MHz
+cycle ("Correction logic" below), and a behavioural model of the chain (`model/`, "Model" below). Not in
+the IP: the SAR converter, the reference for `vcm` (the input's own common mode is the reference) and
+the bias current source.
 
 ## Block diagram
 
@@ -305,10 +308,13 @@ B, at both); HD2 at -100.8 dBc (tt) and -100.0 dBc (ff_hot).
 ![held spectrum at 238.8 MHz, tt](plots/sfdr240_tt.png)
 ![held spectrum at 238.8 MHz, ff_hot](plots/sfdr240_ff_hot.png)
 
-**Interleaved SFDR before and after correction, 30 mismatch samples.** Not made yet: it comes from the
-model bench, which is not built (`signoff/pending`: `model`). `docs/plots/make_plots.py` plots it as
-`ti_sfdr.png` once the model bench writes `docs/plots/ti_sfdr.csv` (columns sample, sfdr_before_dBc,
-sfdr_after_dBc).
+**Interleaved SFDR before and after correction, 30 mismatch samples** (`docs/plots/ti_sfdr.png`): the
+model bench's mismatch samples at tt (each sample's lane offset, gain, bandwidth and skew from its own
+block run, both clkgens and the lanes under mismatch), a -1 dBFS tone at 239.99 MHz, 4096 interleaved
+samples at 500 MS/s through an ideal 10-bit SAR, before and after `ti_correct`'s estimator and
+correction; @TIPLOT@
+
+![interleaved SFDR before and after correction](plots/ti_sfdr.png)
 
 **Layout of the lanes** (`docs/plots/th_lanes_layout.png`, by `layout/plot_layout.py` from the GDS that
 `layout/th_lanes.py` draws at 8b15c5a, the same script as 2bb3f5f): lane A's switches on the left, lane
@@ -316,6 +322,54 @@ B's the mirror image on the right, and between them the sampling capacitors, fou
 4 x 4 common-centroid core ringed by 20 dummies (design note th-lanes-layout).
 
 ![th_lanes layout](plots/th_lanes_layout.png)
+
+## Correction logic (`ti_correct`)
+
+The SAR behind the lanes converts lane A and lane B; their two 10-bit codes (offset binary, 0..1023,
+mid-scale 512) arrive as one pair each cycle of a 250 MHz clock. `ti_correct` subtracts each lane's
+offset and scales its gain in fixed point, with the coefficients from registers or from a background
+estimator, and saturates at 0 and 1023 (never wraps). The arithmetic is written out in the RTL's header
+and is bit for bit that of `model/correct.py`, which the model uses.
+
+| port | width | meaning |
+|---|---|---|
+| `clk` | 1 | 250 MHz; one code pair a cycle, every flop on its rising edge |
+| `rst_n` | 1 | active low, asynchronous assert; release synchronous to `clk` (the chip's reset synchroniser) |
+| `code_a`, `code_b` | 10 | the lanes' codes, offset binary |
+| `use_regs` | 1 | 1: coefficients from `off_*` / `gain_*`; 0: from the estimator |
+| `off_a`, `off_b` | 14 | offset from mid-scale, two's complement, 4 fraction bits (1/16 code) |
+| `gain_a`, `gain_b` | 15 | gain, unsigned Q1.14 (1.0 = 16384), 0..1.99994 |
+| `out_a`, `out_b` | 10 | corrected codes, 0..1023, saturating |
+| `out_valid`, `est_valid` | 1 | first output out; the estimator's first block committed |
+| `est_off_a`, `est_off_b`, `est_gain_b` | 14, 14, 15 | the estimator's words, read-back |
+
+- Latency 5 cycles (20 ns) from a pair's input edge to its output.
+- Estimator: blocks of 2^N_LOG2 samples a lane (parameter, 6..20, synthesised at 16: 262 us); each
+  lane's mean and mean magnitude about the previous block's mean; lane B's gain as M_A / M_B by a serial
+  divider (one quotient bit in two cycles). Lane A is the reference: in estimator mode lane B is moved
+  onto lane A, so the pair keeps its own DC (a system calibration of lane A's offset and gain uses the
+  registers). The words apply from 39 samples into the next block.
+- Resolution: offsets 1/16 code, gains 2^-14. The output is rounded back to 10 bits, which limits what
+  the correction can remove to about half a code at full scale (a lane gain error under some 0.1 %
+  leaves every code unchanged) and leaves lane B's requantisation as spurs near -77 dBc: with two
+  fraction bits on the outputs both would go (an open item, not built).
+- Checked by the `logic` bench (`benches/ti_correct.py`, row `logic_failures`): the RTL under Icarus
+  Verilog and Verilator against `model/correct.py`, eleven cases in `tests/cases/ti_correct/` (tones
+  with planted offset and gain errors at N_LOG2 6, 12 and 16, overdrive, rails and steps, a stuck lane,
+  the divider's limits, register mode): @LOGIC@
+- Placed and routed on IHP SG13G2 by the OpenROAD flow scripts (`flow/`, bench `flow`): @FLOW@
+
+## Model
+
+`model/` builds each lane's held sample from block runs at the same corner: the lanes' DC levels driven
+by both clock generators (R_on over the swing, gain, offset, sampling delay), the buffer's DC transfer,
+small-signal response and output resistance, the buffer's describing function at the tone into two
+switched lumped lanes, the lanes' own from a tone run, the noise bench's split; the tracking equation
+with R_on moving with the signal; kT/C, the buffer's noise and jitter; an ideal 10-bit SAR and
+`ti_correct`'s arithmetic. Its single-lane SFDR at 240 MHz is compared with the chain's on the sfdr240
+record at every corner (row `model_fit`, 2 dB; @MODELFIT@), and it gives the interleaved SFDR at 240 MHz
+over 30 mismatch samples after correction (row `ti_sfdr`, stretch, 55 dBc; @TISFDR@). Design note
+model-terms says what each term contributes at 30 and 240 MHz.
 
 ## The costs of the move to bulk
 
@@ -383,11 +437,5 @@ boosters and `vbh`, the CMFB and the `vcm` divider.
 - **The third lane with on-chip skew detection**, which the specification says follows the rest: not
   started. The two lanes' skew is untrimmed: 0.05-1.73 ps in 30 mismatch samples at tt (row
   `lane_skew`, 2.36 ps), sigma 0.61 ps.
-- **The model** (numpy and scipy: each lane's gain, offset, bandwidth, skew, second- and third-order
-  terms, noise and jitter, fitted to block runs), with its rows `model_fit` (agreement with transistors
-  within 2 dB) and `ti_sfdr` (interleaved SFDR after correction, stretch), and the interleaved-SFDR curve
-  above.
-- **The offset and gain correction logic** (SystemVerilog, with its flow on SG13G2). Until it exists the
-  lane-to-lane offset is uncorrected: sigma 0.45 mV over 30 mismatch samples at tt (row `lane_offset`).
 - **fe_buffer, cmfb and clkgen are not drawn**: their figures are from their schematics, with estimated
   wire loads between the blocks (20 fF on each buffer output and each phase line, `cells/ullage_top.spice`).
