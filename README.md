@@ -9,6 +9,12 @@ samples on clkp rising, lane B on clkn rising, 250 MHz each). The buffer carries
 3 GHz in 22-nm CMOS SOI* (section III) from body-biased SOI to bulk: the follower's drain is
 bootstrapped by two levels of cascoded followers fed through level shifters.
 
+Beside the analog chain: `ti_correct` (`rtl/`), the two lanes' offset and gain correction behind the
+SAR in synthesisable SystemVerilog, checked against its Python twin bit for bit and placed and routed
+at 250 MHz on SG13G2 by OpenROAD-flow-scripts (`flow/`); and a behavioural model of the chain
+(`model/`, numpy and scipy) built from block runs at each corner, which gives the interleaved SFDR
+over mismatch. The datasheet is `docs/datasheet.md`.
+
 ```
            2 x 50 ohm                fe_buffer (one half shown)                     th_lanes
  inp ──┬──/\/\──┬── vcm (centre tap, 6 pF)                              ┌─ lane A (phia*): per side
@@ -78,6 +84,8 @@ written as one instance (`layout/merge_fingers.py`).
     make sim      # the typical chain bench: single-lane SFDR at 30 MHz, tt, with all its figures
     make layout   # th_lanes drawn (build/gds/th_lanes.gds) and extracted (build/extracted/th_lanes_merged.spice)
     make datasheet RUN=build/signoff/ullage COMMIT=... DATE=...   # the datasheet's table and plots from a sign-off run
+    make logic    # the correction logic's bench by hand (Icarus and Verilator against model/correct.py)
+    make flow     # ti_correct through OpenROAD-flow-scripts on SG13G2, outputs in build/flow
 
 `make test` needs `signoff`, the sign-off command of this machine: it is a tool the project needs,
 not part of it. It draws the lanes, runs `signoff run signoff/lanes.toml` (the drawn lanes: DRC, LVS,
@@ -85,8 +93,9 @@ extraction and their bandwidth row), then `signoff run signoff/ullage.toml` (eve
 last line of each is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`, which the test command prints first.
 Each make target installs the pinned Python packages (`requirements.txt`) first; `.ci/run` installs
-what else it needs and runs `make test`. It also needs ngspice, KLayout, Magic and netgen, and the
-IHP SG13G2 kit under `$PDK_ROOT`. The crossings outside the locked corners are a configuration of
+what else it needs and runs `make test`. It also needs ngspice, KLayout, Magic and netgen, Icarus
+Verilog and Verilator, Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`, default /opt/orfs/flow),
+and the IHP SG13G2 kit under `$PDK_ROOT`. The crossings outside the locked corners are a configuration of
 their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --corner ff_cold_hi`.
 
 ## Files
@@ -95,8 +104,11 @@ their own, for `signoff sim` only: `signoff sim signoff/crossings.toml BENCH --c
 |---|---|
 | `cells/` | the blocks, hand-written SPICE, one a file: `fe_buffer` (with `level_shift`), `cmfb`, `th_lanes` (with `sampler_lane`, `bootstrap_sw`, `boost_sw`), `clkgen`, and `ullage_top` (wiring; `ullage_chain` is its part below the clock generators) |
 | `layout/` | `th_lanes.py`, the gdstk script that draws the lanes; `merge_fingers.py` writes their extraction with each device's fingers as one instance (the netlist the benches simulate); `plot_layout.py` makes the layout's PNG |
-| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up, `clocks_lanes.spice` the clk and skew benches' |
+| `benches/` | plain ngspice decks, one a row (`sfdr30`, `sfdr240`, `bw`, `noise`, `cmfb`, `cm`, `power`, `kick`, `soa`, `offset`), the mismatch benches (`cmm`, `sfdr240m`, `skew`), `ramp` (power-up and the unbiased state), `lanebw` (the drawn lanes alone) and block benches (`lane`, `clk`, `buffer`); `fixture.spice` is the chain's shared set-up, `clocks_lanes.spice` the clk and skew benches' (and the model's lanes run), `phases_ideal.spice` the lane bench's ideal phases (and the model's tone runs) |
 | `measure/` | raw reader, held samples, SFDR, phase margin, device ratings and margins (tests in `tests/`) |
+| `model/` | the behavioural model: its block decks (`decks/`) and their reading (`blocks.py`), the describing functions (`describing.py`), the tracking equation with R_on(v) (`track.py`), the held samples (`chain.py`), noise and jitter (`noise.py`), ti_correct's arithmetic (`correct.py`), the interleaved record (`interleave.py`); `bench.py` is the `model` bench |
+| `rtl/` | `ti_correct.sv`, the correction logic, and its testbench (`tb/`); `benches/ti_correct.py` is the `logic` bench, its cases in `tests/cases/ti_correct/` |
+| `flow/` | OpenROAD-flow-scripts' configuration for ti_correct on ihp-sg13g2 (`config.mk`, `constraint.sdc`, the Tcl hooks) and `run.py`, the `flow` bench |
 | `sizing/` | gm/ID and delay tables from ngspice sweeps of the kit (`make tables`) |
 | `signoff/` | the configurations (`ullage.toml` the chain, `lanes.toml` the drawn lanes, `crossings.toml`), the locked limits (equal copies of the specification's) and `pending` |
 | `tests/` | pytest cases of the measurement code; `cases/` the project's own inputs; `faults/` the planted faults (patches) |

@@ -432,10 +432,17 @@ measured. By the cells' ports, `vdd33` feeds only fe_buffer (the follower stacks
 R_VDD, the level shifters and their mirrors), and `vdd12` the clock generators, the lanes' bootstraps,
 boosters and `vbh`, the CMFB and the `vcm` divider.
 
-## Not built yet
+## Not built yet, and open
 
 - **The third lane with on-chip skew detection**, which the specification says follows the rest: not
-  started. The two lanes' skew is untrimmed: 0.05-1.73 ps in 30 mismatch samples at tt (row
-  `lane_skew`, 2.36 ps), sigma 0.61 ps.
+  started. The two lanes' skew is untrimmed: @SKEW@.
+- **The model's agreement at ss_cold**: row `model_fit` (2 dB) is met at tt, ss_hot and ff_hot and
+  missed at ss_cold (@MODELCOLD@; `signoff/pending`, design note model-terms): the model's block runs
+  time the lanes with ideal phases, the chain with its two clock generators, and at this level of
+  distortion the real edges alone move the held third harmonic by up to 2 dB.
+- **Two fraction bits on `ti_correct`'s outputs**: rounded back to 10 bits, the correction leaves lane
+  B's requantisation as spurs near -77 dBc and cannot act on a lane gain error under some 0.1 % (design
+  note ti-correct-timing).
 - **fe_buffer, cmfb and clkgen are not drawn**: their figures are from their schematics, with estimated
   wire loads between the blocks (20 fF on each buffer output and each phase line, `cells/ullage_top.spice`).
+  `ti_correct` is placed and routed by the flow but not part of a drawn top level.
