@@ -32,17 +32,17 @@ over mismatch. The datasheet is `docs/datasheet.md`.
 
 ## Results
 
-The chain's rows from the `signoff run signoff/ullage.toml` that `.ci/run` made on a clean clone of
-commit 2bb3f5f (2026-12-20, 8 cores, HOME empty), over the corners of the specification: tt (27 C,
-1.2 V / 3.3 V), ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). Every chain bench
-simulates the drawn lanes extracted (Magic's C extraction of `layout/th_lanes.py`, fingers merged);
-fe_buffer, cmfb and clkgen are not drawn and run from their schematics, which is why signoff words
-its statuses "met on the schematic". Verdict SIGNOFF OPEN: every row is met but `model_fit`, whose
-bench is not built (pending). The drawn lanes are DRC and LVS clean and meet their own bandwidth row
-(`signoff run signoff/lanes.toml`, same `.ci/run`: SIGNOFF PASS, 2.80-3.71 GHz, worst ss_hot). A run
-leaves every corner's figure in `build/signoff/ullage/spec/table.md`. The datasheet,
-`docs/datasheet.md`, holds every row at every corner with its margin (generated from that run by
-`make datasheet`), the curves in `docs/plots/` and the four costs of the move to bulk.
+The rows from the `signoff run signoff/ullage.toml` that `.ci/run` made on a clean clone of commit
+02da9da (2026-12-20, 8 cores, HOME empty, exit 0 in 68.7 min), over the corners of the specification:
+tt (27 C, 1.2 V / 3.3 V), ss_cold (-40 C, -5 %), ss_hot (85 C, -5 %), ff_hot (85 C, +5 %). Every chain
+bench simulates the drawn lanes extracted (Magic's C extraction of `layout/th_lanes.py`, fingers
+merged); fe_buffer, cmfb and clkgen are not drawn and run from their schematics, which is why signoff
+words its statuses "met on the schematic". Verdict SIGNOFF OPEN: every row is met but `model_fit` at
+ss_cold, which stands in `signoff/pending` with its figure (design note model-terms). The drawn lanes
+are DRC and LVS clean and meet their own bandwidth row (`signoff run signoff/lanes.toml`, same `.ci/run`:
+SIGNOFF PASS). The datasheet, `docs/datasheet.md`, holds every row at every corner with its margin
+(generated from that run by `make datasheet`), the curves in `docs/plots/` and the four costs of the
+move to bulk. The run took 68.7 min, over the 60 minutes that CI is given (the review table, R11).
 
 | row | limit | worst (corner) | range over corners | status |
 |---|---|---|---|---|
@@ -57,26 +57,29 @@ leaves every corner's figure in `build/signoff/ullage/spec/table.md`. The datash
 | kickback, DC +/-FS and a full-scale 240 MHz tone (`kickback`) | <= 0.4 mV | 0.319 mV (ff_hot) | 0.242-0.319 | met, extracted lanes |
 | device ratings, +FS, -FS, +0.5 dB (`ratings`) | 0 | 0 | 0 at every corner | met, extracted lanes |
 | lane-to-lane offset sigma, 30 mismatch samples (`lane_offset`, stretch) | <= 1.5 mV, tt | 0.45 mV | - | met, extracted lanes |
-| model against transistors (`model_fit`); interleaved SFDR on the model (`ti_sfdr`, stretch) | <= 2 dB; >= 55 dBc | - | - | not built |
+| interleaved SFDR at 240 MHz on the model after correction, 30 mismatch samples (`ti_sfdr`, stretch) | >= 55 dBc, tt | 57.1 dBc (sample 25) | 57.1-72.4 (47.5-68.0 before correction) | met, the model's block runs on the extracted lanes |
+| model against transistors, single-lane SFDR at 240 MHz (`model_fit`) | <= 2 dB | 2.83 dB (ss_cold) | 0.17-2.83 (tt 0.43, ss_hot 1.51, ff_hot 0.17) | missed at ss_cold, pending (design note model-terms) |
 
-Project rows from the design reviews, same run, on the extracted lanes: the closing lane's top-plate
-switches open 52.7-103.6 ps before the opening lane's phi1 rises (timed on the switches' gates through
-vcm + Vth, the sampling edge being phi1eb's rise); phase non-overlap 55.2-90.7 ps (50-100); switch
-non-overlap 228-408 ps, bottom switches open 69-120 ps after the top ones and close 143-286 ps after
-the hold switches open; track window >= 1.636 ns (1.6, ss_hot); bottom switch <= 24.1 ohm, top switch
-<= 24.8 ohm at the slow corners (40); hold residual 8.7e-4 mV (0.1); net DC current into each input
-pin 0.11-4.3 uA (10); ramps and the unbiased state: 0 violations at every corner. Mismatch at tt: lane
-skew within 1.73 ps in all 30 samples (2.36), sigma 0.61 ps (0.8, stretch); output CM within 5.1 mV of
-0.6 V in all 30 samples (30); 240 MHz SFDR 80.1-81.0 dBc in 8 samples on a 31-sample record (60).
-Printed only (stretch): the buffer's DC deviation 0.14-1.68 mV (1 mV target missed at ss_cold); the
-level shifters' source VSD 0.33 V at ss_cold (0.4 V budget missed); M5's drain <= 1.48 V (1.6); the
-outputs' lowest level 0.330 V at ff_hot (0.35 V target missed; every rating holds); top plates
->= 0.28 V.
+Project rows from the design reviews, same run: the correction logic against its model, 11 cases under Icarus and Verilator: 0 failures
+(`logic_failures`); its flow at 250 MHz: setup slack +0.139 ns, hold +0.054 ns, 0 DRC, 0 antenna
+(`flow_*`; 129,855 um2, 8353 cells). The closing lane's top-plate switches open 52.7-103.6 ps before the
+opening lane's phi1 rises (timed on the switches' gates through vcm + Vth, the sampling edge being
+phi1eb's rise); phase non-overlap 55.2-90.7 ps (50-100); switch non-overlap 228-408 ps, bottom switches
+open 69-120 ps after the top ones and close 143-286 ps after the hold switches open; track window
+>= 1.636 ns (1.6, ss_hot); bottom switch <= 24.1 ohm, top switch <= 24.8 ohm at the slow corners (40);
+hold residual 8.7e-4 mV (0.1); net DC current into each input pin 0.11-4.3 uA (10); ramps and the
+unbiased state: 0 violations at every corner. Lane skew with every device nominal 0.05-0.11 ps (2.36).
+Mismatch at tt: lane skew within 1.76 ps in all 30 samples (2.36), sigma 0.61 ps (0.8, stretch; the
+model bench's samples, whose lanes' track time constants differ by sigma 0.17 ps beside it, R10's other
+half); output CM within 5.1 mV of 0.6 V in all 30 samples (30); 240 MHz SFDR 80.1-81.0 dBc in 8 samples
+on a 31-sample record (60). Printed only (stretch): the buffer's DC deviation 0.14-1.68 mV (1 mV target
+missed at ss_cold); the level shifters' source VSD 0.33 V at ss_cold (0.4 V budget missed); M5's drain
+<= 1.48 V (1.6); the outputs' lowest level 0.330 V at ff_hot (0.35 V target missed; every rating holds);
+top plates >= 0.28 V.
 
-Not built yet (listed in `signoff/pending`): the model (`model_fit`, `ti_sfdr`), the correction logic
-and its flow, the datasheet's interleaved-SFDR curve (from the model), and the third lane. Every chain
-row simulates the lanes as drawn: Magic's extraction of `layout/th_lanes.py`, each device's fingers
-written as one instance (`layout/merge_fingers.py`).
+Not built yet (listed in `signoff/pending`): the third lane. Open: `model_fit` at ss_cold; the
+stretch rows printed unmet (buffer_dev, ls_vsd_margin, out_low); two fraction bits on ti_correct's
+outputs (design note ti-correct-timing).
 
 ## Commands
 

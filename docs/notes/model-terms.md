@@ -62,7 +62,8 @@ chain 80.6 / 82.5 / 77.3). The row's 2 dB is a fraction of each vector.
    1.43 / 0.06, 3.19 / 3.04, 2.29 / 1.60, 0.38 / 0.33). With 31 tone samples a lane and the lanes' R_on
    through five DC levels in place of 21 and three the same runs gave 0.53 / 2.85 / 1.63 / 0.67 dB; the
    shorter runs are the committed ones (4.2-4.3 minutes of block runs a corner beside the chain's
-   transient, under a machine load of 6-9). The sign-off run gives the row's own figures.
+   transient, under a machine load of 6-9). The sign-off run of 02da9da (`.ci/run`, clean clone,
+   2026-12-20), the row's own figures: 0.43 / 2.83 / 1.51 / 0.17 dB at tt / ss_cold / ss_hot / ff_hot.
 
 Failures met in cut 3 and fixed: lane A's first track window in the lanes' run read 23.7 ohm
 against lane B's 20.6 at ss_cold (the boost capacitors still charging after the clock's start); a
