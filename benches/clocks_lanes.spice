@@ -7,8 +7,6 @@
 * the operating point to set the switches' turn-off level vcm + Vth.
 .param vcmv = 0.6
 .param rsrc = 25
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 
 Vdd vdd12 0 {vdd}
 Vcm vcm 0 {vcmv}

@@ -6,9 +6,6 @@
 * ib (the bias current) and ckon (1: clock running, 0: both clock inputs held low) default to the
 * normal state; the soa bench also runs the unbiased state.
 .param tclk=4n tclk0=1n ib=100u ckon=1
-* KLU, ngspice's sparse solver for large circuits, in place of its default SPARSE 1.3: the offset deck at
-* tt ran 64 against 79 CPU-s, its figures within 0.01 uV (2026-12-20). Not in .noise decks (tool notes).
-.options klu
 xdut inp inn clkp clkn ibias topa_p topa_n topb_p topb_n vcm vdd33 vdd12 0 ullage_top
 V33 vdd33 0 {vdd33}
 V12 vdd12 0 {vdd}

@@ -39,8 +39,6 @@ Vcs  csv 0 {csv}
 * -1 dBFS: 0.2 V x 10^(-1/20) per side
 .param asig = 0.178250
 .param fin  = 238.80597e6
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 
 Vdd  vdd12 0 {vdd}
 Vcm  vcm   0 {vcmv}

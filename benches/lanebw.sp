@@ -30,8 +30,6 @@ lanebw: tracking bandwidth of the drawn lanes alone (th_lanes, extracted), held 
 .param tone_f8={302*250e6/31}
 .param tone_f9={363*250e6/31}
 .param tone_f10={486*250e6/31}
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 
 * the lanes and their two clock generators (the chain's wiring of ullage_top, without the buffer)
 .subckt lanes_fixture inp inn clkp clkn topa_p topa_n topb_p topb_n vcm vdd12 vss

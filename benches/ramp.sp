@@ -22,8 +22,6 @@ ramp: device ratings (invariant 3) through power-up and with the bias absent (re
 * t33, t12: start of each supply's ramp; up: 1 for a supply that is up from t = 0 (the unbiased
 * runs); ib: the bias current once it arrives; ckon: 1 for a clock that starts at tckon
 .param t33=10n t12=1.01u up=0 ib=100u ckon=1
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 xdut inp inn clkp clkn ibias topa_p topa_n topb_p topb_n vcm vdd33 vdd12 0 ullage_top
 V33 vdd33 0 pwl(0 {up*vdd33} {t33} {up*vdd33} {t33+tramp} {vdd33})
 V12 vdd12 0 pwl(0 {up*vdd} {t12} {up*vdd} {t12+tramp} {vdd})

@@ -2,9 +2,8 @@
 
     python3 -m model.bench        (a command bench: signoff sets SIGNOFF_HEADER, _NETLIST, _DIR, _SEED, _TEMP)
 
-A corner run (no seed) starts the chain transient of the sfdr240 bench itself (benches share no
-results) and, beside it, runs the lanes, the buffer, its switched-lane tone run, the lanes' tone and the
-noise deck one after another; it fits the model and prints
+A corner run (no seed) runs the lanes, the buffer, the lanes' tone and the noise deck, fits the model,
+runs the chain transient of the sfdr240 bench itself (benches share no results), and prints
 
     sfdr_err_dB      |model SFDR - chain SFDR| on the very record of sfdr240: the same tone, the same 67
                      held samples of each lane, the worse lane's SFDR of each, the model's noise and
@@ -85,9 +84,6 @@ def main():
     env = spice.environment()
     temp = float(os.environ.get("SIGNOFF_TEMP", "27"))
     seed = os.environ.get("SIGNOFF_SEED", "")
-    # a corner run starts the chain's transient first: it takes longer than all the block runs, which run
-    # beside it, one after another (two ngspice at once, one thread each)
-    pending = None if seed else blocks.chain_start(env)
     lanes = blocks.lanes(env, levels=2 if seed else 3)
     print_lanes(lanes)
     nb = blocks.noise(env)
@@ -116,7 +112,7 @@ def main():
               f"d3 {c['d3']:.4g} (fit residual {tone[part]['resid'] * 1e6:.1f} uV)")
     buf_coef = sw["coef"]
     run_ti(lanes, buf_coef, nb, temp)
-    ch = blocks.chain(pending)
+    ch = blocks.chain(env)
     mod = model_sfdr(buf_coef, lanes, tone, ch)
     for lane in "ab":
         show(f"chain_sfdr_{lane}_dBc", ch[lane]["sfdr"])
@@ -142,5 +138,3 @@ if __name__ == "__main__":
     except (spice.SpiceError, blocks.held_mod.HeldError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)
-    finally:
-        spice.stop_all()

@@ -10,9 +10,8 @@
                         lane's describing function, fitted on its held samples against (2)
     noise(env)          the noise bench's deck as it stands (benches/noise.sp): the buffer's and the
                         switches' kT/C parts of the track-mode noise
-    chain_start(env)    the sfdr240 bench's deck as it stands (benches/sfdr240.sp), started at once: it runs
-                        beside the block runs, one ngspice each
-    chain(pending)      measure.held's reading of its record: the chain's held samples and SFDR, lane by lane
+    chain(env)          the sfdr240 bench's deck as it stands (benches/sfdr240.sp), and measure.held's
+                        reading of its record: the chain's held samples and SFDR, lane by lane
 """
 
 import os
@@ -164,15 +163,9 @@ def noise(env):
     return {name: _number(log, name) for name in ("buffer_uVrms", "ktc_diff_uVrms", "vn_uVrms")}
 
 
-def chain_start(env):
-    """Start the sfdr240 bench's deck as it stands (benches/sfdr240.sp); chain() reads it."""
+def chain(env):
     text = (ROOT / "benches" / "sfdr240.sp").read_text()
-    return spice.start("chain", text, env["SIGNOFF_DIR"], env, raws=["chain.raw"])
-
-
-def chain(pending):
-    """measure.held's reading of the chain's record: its held samples and SFDR, lane by lane."""
-    where, log = spice.finish(pending)
+    where, log = spice.run("chain", text, env["SIGNOFF_DIR"], env, raws=["chain.raw"])
     numbers, raw = held_mod._chain(where)
     tclk, tskip, nsamp, fin, amp, vdd = held_mod.need(numbers, "tclk", "tskip", "nsamp", "fin", "amp", "vdd")
     n = int(nsamp)

@@ -5,8 +5,7 @@ corner's .params) and $SIGNOFF_NETLIST (the cells, the lanes extracted where dra
 them by the placeholders @HEADER@ and @NETLIST@ (added after its title line when it doesn't), and
 the project's root by @ROOT@. Each run gets a folder of its own under $SIGNOFF_DIR, keeps its
 deck (run.sp) and log (run.log), and fails (SpiceError) on a non-zero exit, an ngspice error line,
-or a raw file that it was to write and didn't. start() and finish() let one long run go on while the
-bench runs others, one ngspice (one thread) each.
+or a raw file that it was to write and didn't.
 """
 
 import os
@@ -49,59 +48,27 @@ def deck_text(text, header, netlist, params=None, fill=None):
     return lines[0] + "\n" + body + "\n"
 
 
-class Pending:
-    """An ngspice run started and not yet waited for (start(); finish() waits and checks it)."""
-
-    def __init__(self, name, where, process, raws):
-        self.name, self.where, self.process, self.raws = name, where, process, raws
-        STARTED.append(process)
-
-
-STARTED = []
-
-
-def stop_all():
-    """Kill every run started and still going: a bench that fails leaves no ngspice behind."""
-    for process in STARTED:
-        if process.poll() is None:
-            process.kill()
-            process.wait()
-
-
-def start(name, text, folder, env, raws=(), params=None, fill=None):
-    """Write one deck in folder/name and start ngspice on it (one thread); finish() waits for it."""
+def run(name, text, folder, env, raws=(), params=None, fill=None):
+    """Run one deck in folder/name; return (folder, log text). raws: files it must write."""
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     deck = where / "run.sp"
     deck.write_text(deck_text(text, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, fill))
     if re.search(r"@[A-Z]+@", deck.read_text()):
         raise SpiceError(f"{name}: a placeholder is left unfilled in {deck}")
-    log = open(where / "run.log", "w")
-    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=where, stdout=log, stderr=subprocess.STDOUT)
-    log.close()
-    return Pending(name, where, process, raws)
-
-
-def finish(pending):
-    """Wait for a started run; return (folder, log text), or raise SpiceError as run() does."""
-    code = pending.process.wait()
-    where, name = pending.where, pending.name
-    log = (where / "run.log").read_text(errors="replace")
-    if code != 0:
-        raise SpiceError(f"{name}: ngspice exited {code} (log: {where / 'run.log'})")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=where, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (where / "run.log").write_text(log)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exited {result.returncode} (log: {where / 'run.log'})")
     found = ERROR.search(log)
     if found:
         line = log[found.start():].splitlines()[0]
         raise SpiceError(f"{name}: {line.strip()} (log: {where / 'run.log'})")
-    for raw in pending.raws:
+    for raw in raws:
         if not (where / raw).is_file():
             raise SpiceError(f"{name}: wrote no {raw} (log: {where / 'run.log'})")
     return where, log
-
-
-def run(name, text, folder, env, raws=(), params=None, fill=None):
-    """Run one deck in folder/name and wait for it; return (folder, log text). raws: files it must write."""
-    return finish(start(name, text, folder, env, raws, params, fill))
 
 
 def deck(name):

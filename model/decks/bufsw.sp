@@ -12,8 +12,6 @@ model bufsw: the buffer into two switched lumped lanes, ideal phases, the sfdr24
 * 31 a lane from 25 ns (the chain's tskip).
 .include benches/phases_ideal.spice
 .param fin=238.80597014925374e6 amp=0.1783 rbot=16.2 rtop=20.3 rhold=30 cs=0.5p ctop=85f ctrunk=47f cwire=20f
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 .model swon sw vt={vdd/2} vh=0 ron=1e-3 roff=1e12
 V33 vdd33 0 {vdd33}
 V12 vdd12 0 {vdd}

@@ -37,11 +37,14 @@ Ibtn topb_n 0 PULSE(0 {irr} 9.55n 50p 50p 0.75n 4n 5)
 + v(xl.xa_bp) v(xl.xa_bn) v(xl.xb_bp) v(xl.xb_bn)
 + v(xl.xa_xtp_g) v(xl.xa_xtn_g) v(xl.xb_xtp_g) v(xl.xb_xtn_g)
 .control
-tran 2p @TSTOP@
-* the replica sits at its operating point throughout (vcm, a fixed gate): its vth at the run's end is
-* the operating point's (the skew bench reads it from a separate op, which this run does without)
+op
 let vth = @n.xmvt.nsg13_lv_nmos[vth]
+let lvl = v(vcm) + vth
 echo "vth_top_V = $&vth"
+set lvlv = "$&lvl"
+tran 2p @TSTOP@
+let vtf = $lvlv
 write lanes.raw
+echo "level_V = $&vtf"
 .endc
 .end

@@ -8,8 +8,6 @@ model lanetone: the lanes alone, ideal phases, a tone from the buffer's output r
 * through rsrc, so the lane's describing function carries its own terms and its own current's drop.
 .include benches/phases_ideal.spice
 .param fin=238.80597014925374e6 asig=0.1416 rsrc=25
-* KLU in place of ngspice's default solver (benches/fixture.spice says why)
-.options klu
 Vdd  vdd12 0 {vdd}
 Vcm  vcm   0 0.6
 Vsp  sp 0 dc 0.6 sin(0.6 {asig} {fin})

@@ -11,8 +11,8 @@ pass their own sign-off (`signoff run signoff/lanes.toml`, same `.ci/run`: SIGNO
 clean). fe_buffer, cmfb and clkgen are not drawn: their figures are from their schematics. Runs made for
 this datasheet alone (the SFDR sweep, the output common mode at other input common modes) are `signoff
 sim` runs of commit 8b15c5a, 2026-12-20, whose cells, layout script and extraction are those of 02da9da.
-A later commit, 72da05f, changed only the benches' solver (KLU) and the model bench's scheduling; its
-own sign-off run is named in the README.
+A later commit, 72da05f, changed the benches' solver (KLU) and the model bench's scheduling; its run
+was slower and the change is taken back, so the benches stand as the run of 02da9da checked them.
 
 ## What it is
 

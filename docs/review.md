@@ -22,7 +22,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
 | R9 | an unbiased state overstresses M6 | the `ramp` bench: the unbiased state and supply ramps in both orders, at the corner's supplies and both supply crossings (row `startup_ratings`, 0) | fixed (review of the first chain, C2, below) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | the `skew` bench: both clock generators driving the lanes under mismatch, 30 samples at tt (rows `lane_skew`, every sample within 2.36 ps, and `lane_skew_sigma`, stretch, 0.8 ps); the model's `ti_sfdr` | skew built: `signoff sim ... skew --corner tt` (30 samples, the lanes' schematic): -1.12 to +0.87 ps, sigma 0.572 ps, each lane's delay 91.4 ps (design note clkgen-sampling-edge: a first cut with each matched driver one wide device gave 2.26 ps in sample 1; the drivers are now many independent fingers). The bandwidth-mismatch half and `ti_sfdr` come with the model (pending) |
-| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | missed: the whole `.ci/run` on a clean clone of 02da9da (2026-12-20, 8 cores, HOME empty, CI=true), the first with the model, the logic and the flow, took 68.7 min (exit 0): pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 4.5 min, the chain's spec check 3709 s, its faults 127 s (the lanes' fault now caught by the nominal skew row in four runs: 604 s before). The spec check's runs summed some 27,000 CPU-s: the model 7311 (four corner runs of about 21 min each under load, the chain's transient and the block runs one after another; 30 sample runs of about 77 s), kick 4280, sfdr240 2920, sfdr240m 2720, bw 2321, offset 1796, cm 1593, the flow 1202 s on two cores, ramp 1000, sfdr30 715, soa 714, the rest under 520. signoff starts a configuration's runs in the order of its rows, the locked ones first, so the model's corner runs and the flow began some 36 min in and were the tail. The run of 72da05f (the model's corner run with its chain beside its block runs, KLU in the transient decks): see the closing lines of this row's update. Before this issue the whole CI took 54.7 min (2bb3f5f). Cuts not taken because they ease a gate: fewer kick samples (its DC samples still drift: 0.301 to 0.306 mV from the 4th to the 8th at ff_hot), fewer sfdr240m samples. Left for the next cuts: the flow's detailed routing (867 s in the run), the model's tone runs, and a run order that starts the long single runs first |
+| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | missed: the whole `.ci/run` on a clean clone of 02da9da (2026-12-20, 8 cores, HOME empty, CI=true), the first with the model, the logic and the flow, took 68.7 min (exit 0): pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 4.5 min, the chain's spec check 3709 s, its faults 127 s (the lanes' fault now caught by the nominal skew row in four runs: 604 s before). The spec check's runs summed some 27,000 CPU-s: the model 7311 (four corner runs of about 21 min each under load, the chain's transient and the block runs one after another; 30 sample runs of about 77 s), kick 4280, sfdr240 2920, sfdr240m 2720, bw 2321, offset 1796, cm 1593, the flow 1202 s on two cores, ramp 1000, sfdr30 715, soa 714, the rest under 520. signoff starts a configuration's runs in the order of its rows, the locked ones first, so the model's corner runs and the flow began some 36 min in and were the tail. A second `.ci/run`, on a clean clone of 72da05f (KLU in the transient decks; the model's corner run starting its chain beside its block runs, two ngspice at once), ran slower: kick at tt 1229 against 1142 s, sfdr240 at tt 775 against 732 s, cm at tt 487 against 364 s, and the model's four corner runs started 40 min in, four chains and four block runs at once beside the flow; those changes are taken back (the benches and the model bench as at 02da9da), so the state that the run of 02da9da checked is the one that stands. Before this issue the whole CI took 54.7 min (2bb3f5f). Cuts not taken because they ease a gate: fewer kick samples (its DC samples still drift: 0.301 to 0.306 mV from the 4th to the 8th at ff_hot), fewer sfdr240m samples. Left for the next cuts: the flow's detailed routing (867 s in the run), the model's tone runs, and a run order that starts the long single runs first |
 
 ## Review of the first chain (C1-C6)
 
@@ -45,7 +45,7 @@ on a loaded machine (CPU-minutes are from `time`, up to two or three runs sharin
 | D1 | the sampling instant is phi1eb's rise | clock rows timed on the top-switch gate through vcm + Vth, with the lanes' load; the skew row | fixed: phi1eb's driver is the matched, sharp one (sixteen 4 um pMOS, six 2 um nMOS a lane), phi1e its light mirror; comments corrected (design note clkgen-sampling-edge). Vth is the kit's PSP `vth` of a nominal replica of the switch at each corner (0.503 V at tt). phi1eb rises in 21 ps at tt (20-80 %), the top switch opens 91 ps after ck. New rows: `bottom_after_sample` (top switches open before the first bottom switch: 99-181 ps), `bottom_after_hold` (158-301 ps), `switch_nonoverlap` (the last bottom switch off to the first hold switch on: 236-361 ps; the hold switch's gate crosses vbh + Vth only once its booster lifts it), each 0 minimum; the row `nonoverlap` keeps the architecture's phase window (phi1 fall to phi2 rise, 50-100 ps). The layout's phi1eb buses are mirror images (design note th-lanes-layout) |
 | D2 | `model_fit` compared a noisy model with a noiseless transient, and a signed difference | the `model` bench at every corner | built so: `model.sfdr_err_dB` is the absolute difference between the model's SFDR and the chain's on the very record of sfdr240 (the tone of 64 periods in 67 samples, the same 67 held samples of each lane, each lane's sampling instants taken from the chain's own reads), the worse lane of each, with the model's noise and jitter off; both lanes' own differences are printed beside it. The noise terms are checked on their own against the noise bench's split, run inside the same bench: the model's 2kT/Cs (from its nominal 0.5 pF and the corner's temperature) against the bench's .noise of an RC, `ktc_err_dB` -0.04 dB at tt and -0.49 to +0.37 dB at the other corners (the kit's capacitor corners move Cs, the model keeps 0.5 pF), and the total, `noise_err_dB`, -0.20 to +0.15 dB (`signoff sim` of the bench with the chain read from the sign-off run of 2bb3f5f, 2026-12-20). In the sign-off run of 02da9da (`.ci/run`, clean clone, 2026-12-20): `sfdr_err_dB` 0.43 / 2.83 / 1.51 / 0.17 dB at tt / ss_cold / ss_hot / ff_hot (lanes A / B: 1.29 / 0.43, 3.05 / 2.83, 2.19 / 1.51, 0.43 / 0.02); ss_cold stands open in `signoff/pending` after three recorded cuts (design note model-terms) |
 | D3 | what aims at the lanes' schematic stops acting once they are simulated from layout | `make test` runs `make layout`, then `signoff run signoff/lanes.toml` (DRC, LVS, extraction, `lane_bandwidth`) before `signoff/ullage.toml`; the lanes' fault goes through the layout script | `signoff/lanes.toml`: DRC clean (the kit's deck), LVS clean (254 devices, 21 ports), `lane_bandwidth` on the extracted lanes alone. The chain's benches reach nets inside the drawn lanes by the names the top cell gives them (the bottom plates, and since this change the bottom-plate switches' gates xa_xsp1_g and kin, which LVS alone can't name: Sp1 and Sp2 are alike and in parallel). The fault in the drawn lanes is `tests/faults/lanes_phi1eb_loaded.patch` with `build = "make layout"`: some 220 fF more on lane A's phi1eb line (a Metal4 plate over a grounded Metal3 plate), LVS-clean, so the chain's extraction takes it; `signoff sim ... skew --corner tt --samples 2` on a patched copy: lane_skew 17.0 and 17.6 ps (2.36), caught. The first try (every bottom switch's boost capacitor strapped to vss) killed the lanes, and every anchor voided it |
-| D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. One run each (CPU-min, 2026-12-20, on a machine shared with other runs): `cmm` 0.1 a sample (30 samples 3.2), `ramp` 3.4-5.1 a corner, `clk` about 1 a corner, `lanebw` 2.4 a corner on the merged extraction (10.5 with every finger a device), `sfdr240` at tt 8.7 on the extracted lanes with fingers merged (8.4 on the lanes' schematic; with every finger a device it ran past 19), `kick` 15 at tt, `bw` 8.5 at an 8 ps step ceiling (11.2 at 4 ps; f3db 2.3726 against 2.3747 GHz), `skew` 0.85 a sample at a 2 ps step (1.5 at 1 ps; three samples within 0.004 ps), `offset` 1.0 a sample on four held samples from 17 ns (1.6 on eight from 25 ns; lane_mV within 4 uV), `cm` one 250 ns run (two of 200 ns before). What made the extracted chain fit: layout/merge_fingers.py writes Magic's netlist with each device's fingers as one instance with m (714 transistors to 217 instances; the same nets and capacitors; the kit's mismatch model scales with m as with fingers), and signoff matches it to the schematic (`extracted` key). A 10 ps step ceiling for sfdr240 was tried and not taken: 7.4 against 8.7 CPU-min, but SFDR moved 0.4 dB. This issue's benches (one run each at tt while designing, on a machine shared with other runs, 2026-12-20): `model` a corner 4.2-4.3 min of block runs (lanes 57 s, bufsw 47-54 s at 294.5 ns then 31 samples, lanetone 118-130 s) beside the chain's 8-11 min, a mismatch sample 53 s (`signoff sim` with -j 6); `logic` 51 s; `flow` 15.1 min on two cores (detailed routing 636 s). KLU against SPARSE: the offset deck at tt 64 against 79 CPU-s alone, the lanes' tone run 187 against 185 s and the lanes' DC run 97 against 102 s four at a time; under the full CI load the chain transients ran no faster (sfdr240 at tt 775 against 732 s) |
+| D4 | CI time has no per-bench budget | R11's line, each new bench's CPU-minutes | see R11. One run each (CPU-min, 2026-12-20, on a machine shared with other runs): `cmm` 0.1 a sample (30 samples 3.2), `ramp` 3.4-5.1 a corner, `clk` about 1 a corner, `lanebw` 2.4 a corner on the merged extraction (10.5 with every finger a device), `sfdr240` at tt 8.7 on the extracted lanes with fingers merged (8.4 on the lanes' schematic; with every finger a device it ran past 19), `kick` 15 at tt, `bw` 8.5 at an 8 ps step ceiling (11.2 at 4 ps; f3db 2.3726 against 2.3747 GHz), `skew` 0.85 a sample at a 2 ps step (1.5 at 1 ps; three samples within 0.004 ps), `offset` 1.0 a sample on four held samples from 17 ns (1.6 on eight from 25 ns; lane_mV within 4 uV), `cm` one 250 ns run (two of 200 ns before). What made the extracted chain fit: layout/merge_fingers.py writes Magic's netlist with each device's fingers as one instance with m (714 transistors to 217 instances; the same nets and capacitors; the kit's mismatch model scales with m as with fingers), and signoff matches it to the schematic (`extracted` key). A 10 ps step ceiling for sfdr240 was tried and not taken: 7.4 against 8.7 CPU-min, but SFDR moved 0.4 dB. This issue's benches (one run each at tt while designing, on a machine shared with other runs, 2026-12-20): `model` a corner 4.2-4.3 min of block runs (lanes 57 s, bufsw 47-54 s at 294.5 ns then 31 samples, lanetone 118-130 s) beside the chain's 8-11 min, a mismatch sample 53 s (`signoff sim` with -j 6); `logic` 51 s; `flow` 15.1 min on two cores (detailed routing 636 s). KLU against SPARSE: the offset deck at tt 64 against 79 CPU-s alone, the lanes' tone run 187 against 185 s and the lanes' DC run 97 against 102 s four at a time; under the full CI load the chain transients ran slower with it (sfdr240 at tt 775 against 732 s, kick 1229 against 1142 s): taken back |
 | D5 | an AC-coupled input leaves the output CM outside its row | the datasheet's conditions; the output CM against input CMs of 0.55 and 0.65 V | written: the datasheet's input condition is a DC-coupled source with its CM at 0.6 V, and it says plainly that with an AC-coupled source `vcm` would come from the 1.2 V divider, move some 30 mV with the supply and carry the pins' residual current, outside the `out_cm` row, until `vcm` has a reference of its own. The cm bench now takes the sources' DC as a parameter (`vicm`, 0.6 V) and prints the output CM: at input CMs of 0.55 and 0.65 V the output CM was 547.5 / 647.1 mV idle at tt and 546.2 / 645.7 mV at ss_hot (2.5-4.3 mV below the input CM; a copy of the cm deck with the same parameter, `signoff sim ... --at vicm=0.55,0.65`, on 8b15c5a, 2026-12-20; datasheet, "Output common mode against the input common mode") |
 
 ## Crossings (issue: crossed corners), outside CI
