@@ -22,7 +22,7 @@ second review's cases are in the second review's own document (`doc/design_revie
 | R8 | the ratings count covers only what ran | pytest: truncated and garbled raw files fail the reader and the ratings script; the ratings script checks the stop time, whole clock periods and the time step | fixed: `tests/test_raw.py`, `tests/test_ratings.py` pass (`make pytest`) |
 | R9 | an unbiased state overstresses M6 | the `ramp` bench: the unbiased state and supply ramps in both orders, at the corner's supplies and both supply crossings (row `startup_ratings`, 0) | fixed (review of the first chain, C2, below) |
 | R10 | skew and bandwidth mismatch against the interleaved stretch row | the `skew` bench: both clock generators driving the lanes under mismatch, 30 samples at tt (rows `lane_skew`, every sample within 2.36 ps, and `lane_skew_sigma`, stretch, 0.8 ps); the model's `ti_sfdr` | skew built: `signoff sim ... skew --corner tt` (30 samples, the lanes' schematic): -1.12 to +0.87 ps, sigma 0.572 ps, each lane's delay 91.4 ps (design note clkgen-sampling-edge: a first cut with each matched driver one wide device gave 2.26 ps in sample 1; the drivers are now many independent fingers). The bandwidth-mismatch half and `ti_sfdr` come with the model (pending) |
-| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | missed: the whole `.ci/run` on a clean clone of 02da9da (2026-12-20, 8 cores, HOME empty, CI=true), the first with the model, the logic and the flow, took 68.7 min (exit 0): pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 4.5 min, the chain's spec check 3709 s, its faults 127 s (the lanes' fault now caught by the nominal skew row in four runs: 604 s before). The spec check's runs summed some 27,000 CPU-s: the model 7311 (four corner runs of about 21 min each under load, the chain's transient and the block runs one after another; 30 sample runs of about 77 s), kick 4280, sfdr240 2920, sfdr240m 2720, bw 2321, offset 1796, cm 1593, the flow 1202 s on two cores, ramp 1000, sfdr30 715, soa 714, the rest under 520. signoff starts a configuration's runs in the order of its rows, the locked ones first, so the model's corner runs and the flow began some 36 min in and were the tail. A second `.ci/run`, on a clean clone of 72da05f (KLU in the transient decks; the model's corner run starting its chain beside its block runs, two ngspice at once), ran slower and was stopped 48 min in, its spec check unfinished: kick at tt 1229 against 1142 s, sfdr240 at tt 775 against 732 s, cm at tt 487 against 364 s, and the model's four corner runs started 40 min in, four chains and four block runs at once beside the flow; those changes are taken back (the benches and the model bench as at 02da9da), so the state that the run of 02da9da checked is the one that stands. Before this issue the whole CI took 54.7 min (2bb3f5f). Cuts not taken because they ease a gate: fewer kick samples (its DC samples still drift: 0.301 to 0.306 mV from the 4th to the 8th at ff_hot), fewer sfdr240m samples. Left for the next cuts: the flow's detailed routing (867 s in the run), the model's tone runs, and a run order that starts the long single runs first |
+| R11 | sign-off run time | wall time of the whole `signoff run` and of its longest bench | missed: the whole `.ci/run` on a clean clone of 02da9da (2026-12-20, 8 cores, HOME empty, CI=true), the first with the model, the logic and the flow, took 68.7 min (exit 0): pip and pytest about 1 min, `make layout` and `signoff run signoff/lanes.toml` about 4.5 min, the chain's spec check 3709 s, its faults 127 s (the lanes' fault now caught by the nominal skew row in four runs: 604 s before). The spec check's runs summed some 27,000 CPU-s: the model 7311 (four corner runs of about 21 min each under load, the chain's transient and the block runs one after another; 30 sample runs of about 77 s), kick 4280, sfdr240 2920, sfdr240m 2720, bw 2321, offset 1796, cm 1593, the flow 1202 s on two cores, ramp 1000, sfdr30 715, soa 714, the rest under 520. signoff starts a configuration's runs in the order of its rows, the locked ones first, so the model's corner runs and the flow began some 36 min in and were the tail. A second `.ci/run`, on a clean clone of 72da05f (KLU in the transient decks; the model's corner run starting its chain beside its block runs, two ngspice at once), ran slower and was stopped 48 min in, its spec check unfinished: kick at tt 1229 against 1142 s, sfdr240 at tt 775 against 732 s, cm at tt 487 against 364 s, and the model's four corner runs started 40 min in, four chains and four block runs at once beside the flow; those changes are taken back (the benches and the model bench as at 02da9da), so the state that the run of 02da9da checked is the one that stands. Before this issue the whole CI took 54.7 min (2bb3f5f). Cuts not taken because they ease a gate: fewer kick samples (its DC samples still drift: 0.301 to 0.306 mV from the 4th to the 8th at ff_hot), fewer sfdr240m samples. Left for the next cuts: the flow's detailed routing (867 s in the run), the model's tone runs, and a run order that starts the long single runs first. Measured for them, outside CI (2026-12-20): the flow at 55 % utilisation (density 0.70) and four threads took 618 s wall with detailed routing 370 s, every flow row still met (setup +0.128 ns, hold +0.058 ns, 0 DRC, 0 antenna), against 906 s and 636 s at 40 % on two threads; the lanes' DC run of a mismatch sample spends some 4 s of its 75-79 s in its separate operating point |
 
 ## Review of the first chain (C1-C6)
 
