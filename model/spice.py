@@ -73,11 +73,3 @@ def run(name, text, folder, env, raws=(), params=None, fill=None):
 
 def deck(name):
     return (DECKS / name).read_text()
-
-
-def printed(log):
-    """The 'name = number' lines of a run's log."""
-    values = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
-        values[m.group(1)] = float(m.group(2))
-    return values
