@@ -14,7 +14,8 @@ each lane must lie within ANCHOR_DB of the pin amplitude times the expected gain
 give its samples, and the raw file must reach the deck's stop time. A failed anchor exits non-zero,
 which voids the run.
 
-    python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3
+    python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3; hold_move_mV, the
+                                     largest change of a held value from phi2's rise + 0.3 ns to its read
     python3 -m measure.held bw       f3db_GHz from the held amplitudes of the deck's tones (params tone_f<i>, tone_a)
     python3 -m measure.held lanebw   the same for the lanes alone (benches/lanebw.sp): no buffer, so the low
                                      tone's held gain is anchored to LANE_GAIN, Cs/(Cs + Ctop), not EXPECTED_GAIN
@@ -34,6 +35,7 @@ from measure.raw import RawError, load
 from measure.ratings import RatingsError, deck_times, read_deck, value
 
 READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
+HOLD_FROM = 0.3e-9            # s: after phi2 rises, the hold transition is over and the held value must stay put
 EXPECTED_GAIN = 0.74          # held differential over pin differential: buffer 0.86 x Cs/(Cs + Ctop) 0.862 (LANE_GAIN)
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
@@ -74,6 +76,11 @@ def falls(time, wave, level):
     return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
 
 
+def rises(time, wave, level):
+    """Times where wave crosses level going up."""
+    return falls(time, -wave, -level)
+
+
 def held(raw, lane, tskip, nsamp, vdd):
     """nsamp held values of a lane (V, differential), read 100 ps before each phi2 fall after tskip."""
     top_p, top_n, phi2 = LANES[lane]
@@ -84,6 +91,23 @@ def held(raw, lane, tskip, nsamp, vdd):
         raise HeldError(f"lane {lane.upper()}: {len(edges)} phi2 falls after {tskip * 1e9:g} ns, not {nsamp}: the lane is not switching")
     reads = edges[:nsamp] - READ_BEFORE_FALL
     return reads, np.interp(reads, time, raw[top_p] - raw[top_n])
+
+
+def hold_move(raw, lane, reads, vdd):
+    """Largest change of a lane's held difference (V) between phi2's rise + HOLD_FROM and each read."""
+    top_p, top_n, phi2 = LANES[lane]
+    time, wave = raw.time, raw[top_p] - raw[top_n]
+    starts = rises(time, raw[phi2], vdd / 2)
+    worst = 0.0
+    for read in reads:
+        before = starts[starts < read]
+        if not len(before) or read - before[-1] < HOLD_FROM:
+            raise HeldError(f"lane {lane.upper()}: no phi2 rise {HOLD_FROM * 1e9:g} ns or more before the read at {read * 1e9:.3f} ns")
+        start = before[-1] + HOLD_FROM
+        inside = (time > start) & (time < read)
+        window = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
+        worst = max(worst, np.abs(window - np.interp(read, time, wave)).max())
+    return worst
 
 
 def _chain(folder, name="chain.raw"):
@@ -108,7 +132,7 @@ def sfdr(folder, lanes="ab"):
         raise HeldError(f"fin = {fin:g} Hz is not coherent: {fin * tclk * nsamp:g} cycles in {nsamp:g} samples")
     figures, worst = {}, None
     for lane in lanes:
-        _, values = held(raw, lane, tskip, int(nsamp), vdd)
+        reads, values = held(raw, lane, tskip, int(nsamp), vdd)
         result = spectrum.sfdr(values, k=spectrum.alias_bin(1, k, int(nsamp)))
         gain = result.amplitude / (2 * amp)
         level = 20 * np.log10(gain / EXPECTED_GAIN)
@@ -118,7 +142,9 @@ def sfdr(folder, lanes="ab"):
             raise HeldError(f"lane {lane.upper()}: held fundamental {result.amplitude * 1e3:.2f} mV is {level:+.2f} dB from "
                             f"the expected {EXPECTED_GAIN:g} x {2 * amp * 1e3:.1f} mV (anchor +/-{ANCHOR_DB:g} dB)")
         worst = result.sfdr_dBc if worst is None else min(worst, result.sfdr_dBc)
+        figures[f"hold_move_{lane}_mV"] = hold_move(raw, lane, reads, vdd) * 1e3
     figures["sfdr_dBc"] = worst
+    figures["hold_move_mV"] = max(figures[f"hold_move_{lane}_mV"] for lane in lanes)
     return figures
 
 

@@ -28,8 +28,9 @@ def deck(folder, stop=STOP):
         ".endc\n")
 
 
-def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True):
-    """A chain.raw whose lanes hold -gain x (pin difference) at each sampling edge, with a third harmonic."""
+def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True, move_a=0.0, move_b=0.0):
+    """A chain.raw whose lanes hold -gain x (pin difference) at each sampling edge, with a third harmonic;
+    in hold each held difference moves by move_a / move_b (V) along a ramp from phi2's rise + 0.3 ns to the read."""
     t = np.arange(0, stop + 1e-15, 5e-12)
     vin = lambda time: 2 * AMP * np.sin(2 * np.pi * FIN * time)
 
@@ -38,15 +39,16 @@ def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True):
         cycle = np.mod(t - offset, TCLK)
         return np.where((cycle > 0.1e-9) & (cycle < TCLK / 2), VDD, 0.0)
 
-    def top(offset, gain):
+    def top(offset, gain, move):
         edges = offset + TCLK * np.floor((t - offset) / TCLK)
         x = vin(edges)
-        return -gain * (x + hd3 * 2 * AMP * np.sin(3 * 2 * np.pi * FIN * edges))
+        ramp = np.clip((np.mod(t - offset, TCLK) - 0.4e-9) / 1.5e-9, 0, 1)
+        return -gain * (x + hd3 * 2 * AMP * np.sin(3 * 2 * np.pi * FIN * edges)) + move * ramp
 
     ta, tb = 1e-9, 3e-9   # clkp and clkn rising edges
     columns = {"time": t,
-               "v(topa_p)": 0.6 + top(ta, gain_a) / 2, "v(topa_n)": 0.6 - top(ta, gain_a) / 2,
-               "v(topb_p)": 0.6 + top(tb, gain_b) / 2, "v(topb_n)": 0.6 - top(tb, gain_b) / 2,
+               "v(topa_p)": 0.6 + top(ta, gain_a, move_a) / 2, "v(topa_n)": 0.6 - top(ta, gain_a, move_a) / 2,
+               "v(topb_p)": 0.6 + top(tb, gain_b, move_b) / 2, "v(topb_n)": 0.6 - top(tb, gain_b, move_b) / 2,
                "v(xdut.phia2)": phase2(ta), "v(xdut.phib2)": phase2(tb) if b_switches else np.zeros_like(t)}
     write_raw(folder / "chain.raw", columns)
 
@@ -175,3 +177,19 @@ def test_lanebw_anchor_refuses_the_chain_gain(tmp_path):
     bw_chain(tmp_path, gain=0.6, f3db=2.0e9)
     with pytest.raises(held.HeldError, match="expected 0.86"):
         held.bandwidth(tmp_path, expected=held.LANE_GAIN)
+
+
+@pytest.mark.parametrize("move_a, move_b", [(0.2e-3, 0.05e-3), (0.05e-3, 0.2e-3)])
+def test_hold_move_is_the_larger_lanes_change_in_hold(tmp_path, move_a, move_b):
+    deck(tmp_path)
+    chain(tmp_path, move_a=move_a, move_b=move_b)
+    figures = held.sfdr(tmp_path)
+    assert figures["hold_move_a_mV"] == pytest.approx(move_a * 1e3, rel=0.02)
+    assert figures["hold_move_b_mV"] == pytest.approx(move_b * 1e3, rel=0.02)
+    assert figures["hold_move_mV"] == pytest.approx(0.2, rel=0.02)
+
+
+def test_hold_move_of_a_steady_hold_is_zero(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path)
+    assert held.sfdr(tmp_path)["hold_move_mV"] < 1e-6
