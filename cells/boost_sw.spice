@@ -12,7 +12,7 @@
 * ct have their well on ct; Mtg's gate follows cb up to VDD - Vth, so its VGS stays near -1.1 V; the g pull-down
 * has an hv cascode; the switch's VGS is 1.5 VDD - V(a), 1.1-1.3 V.
 .subckt boost_sw a b ck ckb vdd vss
-* main switch: 36 um, as the bootstrapped unit (top-plate switch <= 40 ohm at ss_cold/ss_hot)
+* main switch: 36 um, 24.8 ohm at the slow corners (40) as the top-plate switch
 XMsw  a  g  b   vss sg13_lv_nmos w=36u l=0.13u ng=12
 * cb driver: a NOR of ckb and ckd (ckb delayed by about 100 ps) from the 1.2 V rail. cb falls
 * with ckb at once (so ct drops and Mtg lets go of g at the sampling edge), but rises only once

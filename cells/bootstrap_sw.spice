@@ -1,6 +1,5 @@
-* bootstrap_sw: bootstrapped lv nMOS switch between a and b, bulk at ground. One unit cell:
-* the lane uses it once for each top-plate and hold switch, twice in parallel for each
-* bottom-plate switch.
+* bootstrap_sw: bootstrapped lv nMOS switch between a and b, bulk at ground. The lane's
+* bottom-plate switches are two of these units in parallel a side.
 * ck high: gate g follows V(a) + about 0.83 VDD (boost cap charged to VDD in hold).
 * ck low: switch off, g at 0, boost cap recharged to VDD.
 * Nodes: ct boost cap top, cb boost cap bottom, g switch gate, x gate of Mtg, y cascode tap.
@@ -8,8 +7,7 @@
 * No lv junction or off-channel lv oxide sees that: the g pull-down has an hv cascode, the
 * pMOS on ct have their well on ct, and the lv nMOS gated by g are on whenever g is high.
 .subckt bootstrap_sw a b ck ckb vdd vss
-* main switch: 36 um is the least that keeps the top-plate switch (a = vcm) <= 40 ohm at
-* ss_cold and ss_hot (lane bench: 35.1 and 37.8 ohm); 3 um fingers
+* main switch: two 36 um units give 24.1 ohm at ss_hot (40) and hold its swing with the body effect to +/-2.4 ohm there (+/-3); 3 um fingers
 XMsw  a  g  b   vss sg13_lv_nmos w=36u l=0.13u ng=12
 * cb follows a in track (gate g); 4 um holds cb at a against the gate's and the cap's charge
 XMcba cb g  a   vss sg13_lv_nmos w=4u l=0.13u ng=2

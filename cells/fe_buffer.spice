@@ -31,8 +31,8 @@ XCBF nbf vss cap_cmim w=36u l=36u
 * Degeneration bounds the current at ctl = 1.26 V to about 150 uA and makes dI/dctl about 1/6 kohm.
 XMT tx ctl ts vss sg13_lv_nmos w=8u l=1u
 XRT ts vss vss rppd w=1u l=19u
-* hv cascode, gate at gc (0.49 x vdd33, about 1.6 V): holds the lv transconductor's drain near 0.8 V
-* (saturated, and below its 1.6 V junction rating) while the diode sits at 2 V.
+* hv cascode, gate at gc (0.45 x vdd33, 1.49 V at tt): holds the lv transconductor's drain at 0.63 V,
+* saturated and far below its 1.6 V junction rating, while the diode sits at 2.3 V.
 XMTC pd gc tx vss sg13_hv_nmos w=20u l=0.45u
 * hv pMOS diode: unit of the level shifters' sources (level_shift XMS is 6 units: 300 uA at 50 uA here).
 XMPD pd pd vdd33 vdd33 sg13_hv_pmos w=24u l=1u ng=2
@@ -55,8 +55,8 @@ XLSN inn g4n g5n g6n pd nd vdd33 vss level_shift
 * R_out = 1/(gm + gmb) is about 19 ohm (budget 25 ohm). Its drain d4p is bootstrapped by M5.
 XM4P d4p g4p outp vss sg13_lv_nmos w=200u l=0.13u ng=20
 * M5 drain bootstrap: the same size as M4, so VGS5 tracks VGS4 and VDS4 = g5 - g4 - (VGS5 - VGS4)
-* stays near 0.3 V over the swing; its drain d5p (<= 1.45 V at +FS + 0.5 dB) keeps the lv junction
-* under its 1.6 V rating.
+* stays near 0.3 V over the swing; its drain d5p (1.48 V at ss_cold, +FS + 0.5 dB) stays under the lv
+* junction's 1.6 V rating.
 XM5P d5p g5p d4p vss sg13_lv_nmos w=200u l=0.13u ng=20
 * M6 hv outer cascode: 240 um / 0.45 um, gm/ID about 5 at 5 mA: the hv nMOS table (L 0.45 um,
 * VSB 1.3 V, the bulk at ground) gives VGS6 1.21 V at tt and 1.30 V at ss_cold, the stack's budget.
@@ -79,7 +79,7 @@ XM3AN outn nbf vss vss sg13_lv_nmos w=200u l=0.5u ng=50
 * all of vdd33. An hv follower from a 2.4 V divider holds each g6 above about 1.6 V, and a 2 Mohm
 * bleeder lets M6 conduct about 1 uA, so its source sits near 0.9 V (VDS6 <= 2.6 V at ff_hot).
 * In operation g6 >= 1.9 V, so the followers stay off.
-* Divider (4 uA, rhigh 3.24 kohm/um at 0.5 um): gfl = 0.73 x vdd33, gc = 0.49 x vdd33.
+* Divider (4 uA, rhigh 3.24 kohm/um at 0.5 um): gfl = 0.75 x vdd33, gc = 0.45 x vdd33.
 XRF1 vdd33 gfl vss rhigh w=0.5u l=69u
 XRF2 gfl gc vss rhigh w=0.5u l=81u
 XRF3 gc vss vss rhigh w=0.5u l=123u

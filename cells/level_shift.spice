@@ -23,8 +23,9 @@ XC4 g4 in cap_cmim w=40u l=40u
 XC5 g5 g4 cap_cmim w=56u l=56u
 XC6 g6 g5 cap_cmim w=35u l=35u
 * Source: hv pMOS, six units of the fe_buffer diode (12 um fingers, L = 1 um): 300 uA at an overdrive
-* of about 0.35 V, gm/ID about 5, so its current noise at g4 stays small; its drain sits at g6
-* (<= 2.7 V at +FS, ss_cold), so it keeps >= 0.4 V of VSD.
+* of about 0.35 V, gm/ID about 5, so its current noise at g4 stays small. Its drain sits at g6, which
+* leaves it 0.33 V of VSD at ss_cold over the swing: under the 0.4 V budget, so some of its output
+* resistance is lost there.
 XMS g6 pb vdd33 vdd33 sg13_hv_pmos w=144u l=1u ng=12
 * Sink: lv nMOS, L = 2 um (its VDS, the pin's 0.6 V, differs from the diode's VGS, so a low lambda keeps
 * the copy within 2 %), six 6 um fingers, the return diode's finger (the kit's Vth moves with finger

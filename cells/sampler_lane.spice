@@ -5,8 +5,8 @@
 * Hold (phi2 high): both bottom plates to vbh, a 0.6 V level that th_lanes makes from the 1.2 V
 * rail, so their difference is 0 and their common mode is defined; the top-plate difference is
 * -(V(inp)-V(inn)) x Cs/(Cs+Ctop) at the sampling instant.
-* All switches are boosted unit bootstrap_sw cells: at 0.6 V a 0/1.2 V gate has VGS 0.54 V at
-* ss_cold, below the lv Vth (design review finding R1).
+* Every switch is boosted, since at 0.6 V a 0/1.2 V gate has VGS 0.54 V at ss_cold, below the lv
+* Vth: the bottom-plate switches are bootstrap_sw units, the top-plate and hold switches boost_sw.
 .subckt sampler_lane inp inn topp topn vcm vbh phi1 phi1b phi1e phi1eb phi2 phi2b vdd12 vss
 * bottom-plate switches, two units in parallel a side: R_on <= 40 ohm at ss_hot with the body
 * effect at +FS and spread <= +/-3 ohm need about twice the top switch; gate tracks the input
@@ -25,9 +25,10 @@ XCn1 topn bn cap_cmim w=9.07u l=9.07u
 XCn2 topn bn cap_cmim w=9.07u l=9.07u
 XCn3 topn bn cap_cmim w=9.07u l=9.07u
 XCn4 topn bn cap_cmim w=9.07u l=9.07u
-* top-plate switches to vcm on the early phase, one unit each (the smallest that meets 40 ohm);
-* clock-boosted (boost_sw): the gate sits at about 1.5 VDD whatever the signal, so their charge is
-* common mode, and the booster draws its charge from the 1.2 V rail, not from vcm
+* top-plate switches to vcm on the early phase, one boost_sw each. Its 36 um gives 24.8 ohm at the slow
+* corners and 28.2 at ss_hot with best-case passives; the 23 um that just meets 40 ohm at the locked
+* corners would leave none at that crossing. The gate sits at about 1.5 VDD whatever the signal, so
+* the switch's charge is common mode, and the booster draws it from the 1.2 V rail, not from vcm
 XTp vcm topp phi1e phi1eb vdd12 vss boost_sw
 XTn vcm topn phi1e phi1eb vdd12 vss boost_sw
 * hold: each bottom plate to vbh (one unit each). The plates meet through vbh. Each bottom switch's
