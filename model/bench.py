@@ -23,6 +23,8 @@ import numpy as np
 
 from model import blocks, chain, describing, interleave, noise, spice
 
+BUFFER_GAIN = 0.86      # the buffer's gain at 240 MHz for a mismatch sample, which has no tone run
+
 TCLK0 = 1.01e-9     # s: clkp's first rise through vdd/2 in the chain's fixture (1 ns start, 20 ps edge)
 
 
@@ -64,11 +66,10 @@ def print_lanes(lanes):
 
 def run_ti(lanes, buf_coef, noise_bench, temp):
     """The interleaved SFDR. A mismatch sample has no tone run (the chain's transient and its tone
-    belong to the corner runs): its buffer is linear, at the gain EXPECTED_GAIN / LANE_GAIN of
-    measure.held (0.86); the buffer is one for both lanes, so its terms make no interleaving spur."""
+    belong to the corner runs): its buffer is linear, at BUFFER_GAIN; the buffer is one for both lanes,
+    so its terms make no interleaving spur."""
     if buf_coef is None:
-        gain = blocks.held_mod.EXPECTED_GAIN / blocks.held_mod.LANE_GAIN
-        buf_coef = dict.fromkeys(describing.TERMS, 0.0) | {"a": gain}
+        buf_coef = dict.fromkeys(describing.TERMS, 0.0) | {"a": BUFFER_GAIN}
     y = chain.buffer_out(buf_coef, blocks.PIN_AMP, interleave.FIN)
     sigma = noise.held_sigma(np.mean([lanes["a"]["gain"], lanes["b"]["gain"]]), noise_bench["buffer_uVrms"], temp)
     held = interleave.lanes_held(lanes, y, noise_sigma=sigma, jitter_rms=noise.JITTER_RMS)
