@@ -16,6 +16,7 @@ which voids the run.
 
     python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3; hold_move_mV, the
                                      largest change of a held value from phi2's rise + 0.3 ns to its read
+                                     (hold_drift_mV from + 0.5 ns)
     python3 -m measure.held bw       f3db_GHz from the held amplitudes of the deck's tones (params tone_f<i>, tone_a)
     python3 -m measure.held lanebw   the same for the lanes alone (benches/lanebw.sp): no buffer, so the low
                                      tone's held gain is anchored to LANE_GAIN, Cs/(Cs + Ctop), not EXPECTED_GAIN
@@ -36,6 +37,7 @@ from measure.ratings import RatingsError, deck_times, read_deck, value
 
 READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
 HOLD_FROM = 0.3e-9            # s: after phi2 rises, the hold transition is over and the held value must stay put
+DRIFT_FROM = 0.5e-9           # s: the same from later on, which leaves out the hold switches' own settling
 EXPECTED_GAIN = 0.74          # held differential over pin differential: buffer 0.86 x Cs/(Cs + Ctop) 0.862 (LANE_GAIN)
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
@@ -93,17 +95,17 @@ def held(raw, lane, tskip, nsamp, vdd):
     return reads, np.interp(reads, time, raw[top_p] - raw[top_n])
 
 
-def hold_move(raw, lane, reads, vdd):
-    """Largest change of a lane's held difference (V) between phi2's rise + HOLD_FROM and each read."""
+def hold_move(raw, lane, reads, vdd, after=HOLD_FROM):
+    """Largest change of a lane's held difference (V) between phi2's rise + after and each read."""
     top_p, top_n, phi2 = LANES[lane]
     time, wave = raw.time, raw[top_p] - raw[top_n]
     starts = rises(time, raw[phi2], vdd / 2)
     worst = 0.0
     for read in reads:
         before = starts[starts < read]
-        if not len(before) or read - before[-1] < HOLD_FROM:
-            raise HeldError(f"lane {lane.upper()}: no phi2 rise {HOLD_FROM * 1e9:g} ns or more before the read at {read * 1e9:.3f} ns")
-        start = before[-1] + HOLD_FROM
+        if not len(before) or read - before[-1] < after:
+            raise HeldError(f"lane {lane.upper()}: no phi2 rise {after * 1e9:g} ns or more before the read at {read * 1e9:.3f} ns")
+        start = before[-1] + after
         inside = (time > start) & (time < read)
         window = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
         worst = max(worst, np.abs(window - np.interp(read, time, wave)).max())
@@ -143,8 +145,10 @@ def sfdr(folder, lanes="ab"):
                             f"the expected {EXPECTED_GAIN:g} x {2 * amp * 1e3:.1f} mV (anchor +/-{ANCHOR_DB:g} dB)")
         worst = result.sfdr_dBc if worst is None else min(worst, result.sfdr_dBc)
         figures[f"hold_move_{lane}_mV"] = hold_move(raw, lane, reads, vdd) * 1e3
+        figures[f"hold_drift_{lane}_mV"] = hold_move(raw, lane, reads, vdd, after=DRIFT_FROM) * 1e3
     figures["sfdr_dBc"] = worst
     figures["hold_move_mV"] = max(figures[f"hold_move_{lane}_mV"] for lane in lanes)
+    figures["hold_drift_mV"] = max(figures[f"hold_drift_{lane}_mV"] for lane in lanes)
     return figures
 
 
