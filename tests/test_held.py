@@ -28,9 +28,10 @@ def deck(folder, stop=STOP):
         ".endc\n")
 
 
-def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True, move_a=0.0, move_b=0.0):
+def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True, move_a=0.0, move_b=0.0, gates=None):
     """A chain.raw whose lanes hold -gain x (pin difference) at each sampling edge, with a third harmonic;
-    in hold each held difference moves by move_a / move_b (V) along a ramp from phi2's rise + 0.3 ns to the read."""
+    in hold each held difference moves by move_a / move_b (V) along a ramp from 0.4 ns after the lane's edge to the
+    read; gates=(p, n) saves the hold switches' gates, each stepping from 0 to 1.8 V that long after phi2 rises."""
     t = np.arange(0, stop + 1e-15, 5e-12)
     vin = lambda time: 2 * AMP * np.sin(2 * np.pi * FIN * time)
 
@@ -50,6 +51,13 @@ def chain(folder, gain_a=0.8, gain_b=0.8, hd3=1e-4, stop=STOP, b_switches=True, 
                "v(topa_p)": 0.6 + top(ta, gain_a, move_a) / 2, "v(topa_n)": 0.6 - top(ta, gain_a, move_a) / 2,
                "v(topb_p)": 0.6 + top(tb, gain_b, move_b) / 2, "v(topb_n)": 0.6 - top(tb, gain_b, move_b) / 2,
                "v(xdut.phia2)": phase2(ta), "v(xdut.phib2)": phase2(tb) if b_switches else np.zeros_like(t)}
+    if gates is not None:
+        columns["v(xdut.xchain.xlanes.vbh)"] = np.full_like(t, 0.6)
+        for lane, offset in (("a", ta), ("b", tb)):
+            cycle = np.mod(t - offset, TCLK)
+            for side, delay in zip("pn", gates):
+                columns[f"v(xdut.xchain.xlanes.x{lane}_xh{side}_g)"] = np.where(
+                    (cycle > 0.1e-9 + delay) & (cycle < TCLK / 2), 1.8, 0.0)
     write_raw(folder / "chain.raw", columns)
 
 
@@ -182,14 +190,30 @@ def test_lanebw_anchor_refuses_the_chain_gain(tmp_path):
 @pytest.mark.parametrize("move_a, move_b", [(0.2e-3, 0.05e-3), (0.05e-3, 0.2e-3)])
 def test_hold_move_is_the_larger_lanes_change_in_hold(tmp_path, move_a, move_b):
     deck(tmp_path)
-    chain(tmp_path, move_a=move_a, move_b=move_b)
+    chain(tmp_path, move_a=move_a, move_b=move_b, gates=(0.15e-9, 0.25e-9))
     figures = held.sfdr(tmp_path)
-    assert figures["hold_move_a_mV"] == pytest.approx(move_a * 1e3, rel=0.02)
-    assert figures["hold_move_b_mV"] == pytest.approx(move_b * 1e3, rel=0.02)
-    assert figures["hold_move_mV"] == pytest.approx(0.2, rel=0.02)
+    # the later gate is on at 0.35 ns past the edge, so the window opens at 0.65 ns of the 0.4-1.9 ns ramp
+    assert figures["hold_move_a_mV"] == pytest.approx(move_a * 1e3 * 1.25 / 1.5, rel=0.02)
+    assert figures["hold_move_b_mV"] == pytest.approx(move_b * 1e3 * 1.25 / 1.5, rel=0.02)
+    assert figures["hold_move_mV"] == pytest.approx(0.2 * 1.25 / 1.5, rel=0.02)
+    # from phi2's rise (0.1 ns past the edge) + 0.3 ns, the whole ramp
+    assert figures["hold_move_phi2_mV"] == pytest.approx(0.2, rel=0.02)
 
 
 def test_hold_move_of_a_steady_hold_is_zero(tmp_path):
     deck(tmp_path)
-    chain(tmp_path)
+    chain(tmp_path, gates=(0.2e-9, 0.2e-9))
     assert held.sfdr(tmp_path)["hold_move_mV"] < 1e-6
+
+
+def test_hold_move_needs_the_hold_gates(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, move_a=0.2e-3)
+    assert "hold_move_mV" not in held.sfdr(tmp_path)
+
+
+def test_a_hold_switch_that_never_closes_fails(tmp_path):
+    deck(tmp_path)
+    chain(tmp_path, gates=(0.2e-9, 3e-9))
+    with pytest.raises(held.HeldError, match="hold"):
+        held.sfdr(tmp_path)
