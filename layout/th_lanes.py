@@ -1,26 +1,10 @@
-"""th_lanes drawn: the two ping-pong sampler lanes of ullage-track on IHP SG13G2 (gdstk).
+"""th_lanes drawn with gdstk from the kit's PCells: build/gds/th_lanes.gds.
 
-Writes build/gds/th_lanes.gds (architecture, "Layout of th_lanes"). The one source of the layout:
-devices are the kit's KLayout PCells, made one at a time by `klayout -zz -r` into build/layout/pcells/
-(a cache, remade when missing), placed and strapped here by hand. No router, no generator library.
-
-Hierarchy: one bootstrap_sw unit cell, one boost_sw unit cell (each a row of devices under a channel
-of M3 tracks, one track a net, with its boost capacitor beside), the sampling-capacitor array
-(16 units common-centroid, ringed by dummies), the vbh block, then the top: lane A left of the
-array, lane B its mirror on the right.
-
-Metals: M1 device stripes, M2 risers from every stripe and gate to its net's M3 track, M3 tracks,
-M4 lane buses (vertical) and straps, M5 MIM bottom plates and their buses (and lane B's top plates where
-they pass under lane A's), TopMetal1 MIM top plates, the top-plate buses and grounded shields, TopMetal2
-the array's column lines, the lines that join each lane's top-plate buses above and below the array, and
-a grounded shield on the array's axis.
-
-    python3 layout/th_lanes.py            # build/gds/th_lanes.gds
+    python3 layout/th_lanes.py
 """
 
 import os
 import subprocess
-import sys
 from pathlib import Path
 
 import gdstk
@@ -67,7 +51,6 @@ def name_net(cell, metal, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=ly, texttype=dt))
 
 
-# ---------------------------------------------------------------- vias
 def via(cell, lo, x, y, w=0.0, h=0.0, n=1):
     """A via from metal lo to the one above at (x, y), with enclosing pads; n x n cuts."""
     cut, top = {"M1": ("Via1", "M2"), "M2": ("Via2", "M3"), "M3": ("Via3", "M4"), "M4": ("Via4", "M5")}[lo]
@@ -83,17 +66,17 @@ def via(cell, lo, x, y, w=0.0, h=0.0, n=1):
     rect(cell, top, x - max(span / 2 + e, w / 2), y - max(span / 2 + e, h / 2), x + max(span / 2 + e, w / 2), y + max(span / 2 + e, h / 2))
 
 
-def stack(cell, lo, hi, x, y, n=1):
-    order = ["M1", "M2", "M3", "M4", "M5"]
-    for m in order[order.index(lo):order.index(hi)]:
-        via(cell, m, x, y, n=n)
-
-
-def topvia1(cell, x, y):
-    """M5 pad, TopVia1, TopMetal1 pad (TV1.c 0.1, TV1.d 0.42, TM1.a 1.64)."""
-    rect(cell, "TV1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-    rect(cell, "M5", x - 0.36, y - 0.36, x + 0.36, y + 0.36)
-    rect(cell, "TM1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+def topvia1(cell, x, y, n=1):
+    """M5 pad, n x n TopVia1, TopMetal1 pad (TV1.c 0.1, TV1.d 0.42, TM1.a 1.64)."""
+    span = 0.42 + (n - 1) * 0.84
+    for i in range(n):
+        for j in range(n):
+            cx, cy = x - span / 2 + 0.21 + i * 0.84, y - span / 2 + 0.21 + j * 0.84
+            rect(cell, "TV1", cx - 0.21, cy - 0.21, cx + 0.21, cy + 0.21)
+    e = span / 2 + 0.15
+    rect(cell, "M5", x - e, y - e, x + e, y + e)
+    e = max(0.82, span / 2 + 0.42)
+    rect(cell, "TM1", x - e, y - e, x + e, y + e)
 
 
 def topvia2(cell, x, y):
@@ -103,7 +86,7 @@ def topvia2(cell, x, y):
     rect(cell, "TM2", x - 1.05, y - 1.05, x + 1.05, y + 1.05)
 
 
-# ---------------------------------------------------------------- kit PCells, one at a time
+# kit PCells, one at a time
 GEN = r'''
 import os, sys, pya
 kp = os.environ["KLAYOUT_PATH"]
@@ -161,28 +144,28 @@ def shapes(cell, layer):
     return sorted(out)
 
 
-# ---------------------------------------------------------------- a unit cell: a row of devices under a channel
+# unit cells: a row of devices under a channel
 class Row:
     """Devices in one row (actives from y = 0 up), each stripe and gate raised on M2 to its net's M3 track.
 
-    Source/drain stripes alternate S (even) and D (odd); every stripe gets a Via1 near its top and an M2
-    riser; the gates of a device are joined by a poly bar under the active, contacted to an M1 bar that
-    ends in a Via1 left of the device, whose riser passes beside it."""
+    Source/drain stripes alternate S (even) and D (odd); a stripe's Via1 sits near its top and its M2 riser
+    goes up to the channel, but for a source raised below (`low`), whose riser goes down to a track of its
+    own under the row. The gates of a device are joined by a poly bar under the active, contacted to an M1
+    bar that ends in a Via1 left of the device, whose riser passes beside it."""
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.x = 0.0
-        self.risers = []          # (x, y_start, net)
+        self.risers = []          # (x, y at the stripe, net, cuts)
         self.top = 0.0
-        self.wells = []           # (x0, x1, y1, net)
-        self.kind_last = None
-        self.well_open = None
+        self.low = {}             # net -> y of its track under the row
 
     def gap(self, g):
         self.x += g
 
-    def mos(self, dev, d, g, s, kind="n"):
-        """Place PCell dev: drain d, gate g, source s (stripes: S even, D odd)."""
+    def mos(self, dev, d, g, s, low=None, cuts=1):
+        """Place PCell dev: drain d, gate g, source s (stripes: S even, D odd); with low = y, the source
+        stripes go down to a track at y under the row; cuts Via1 along each stripe."""
         stripes = [b for b in shapes(dev, "M1") if b[1] <= 0.001]
         stripes = sorted({(b[0], b[2]): b for b in stripes}.values())
         gates = sorted({(b[0], b[2]): b for b in shapes(dev, "GatPoly")}.values())
@@ -201,14 +184,19 @@ class Row:
         xg = x0 - 0.45
         rect(c, "M1", xg - 0.145, -0.51, x0 + (gates[-1][0] + gates[-1][2]) / 2 + 0.13, -0.25)
         rect(c, "Via1", xg - 0.095, -0.475, xg + 0.095, -0.285)
-        self.risers.append((xg, -0.525, g))
-        # stripes
+        self.risers.append((xg, -0.525, g, 1))
+        if low is not None:
+            self.low[s] = low
         for i, (sx0, _, sx1, _) in enumerate(stripes):
             cx = x0 + (sx0 + sx1) / 2
+            net = s if i % 2 == 0 else d
+            down = low is not None and net == s
             yc = wf - 0.25 if wf >= 0.5 else wf / 2
-            rect(c, "M1", cx - 0.105, yc - 0.145, cx + 0.105, yc + 0.145)
-            rect(c, "Via1", cx - 0.095, yc - 0.095, cx + 0.095, yc + 0.095)
-            self.risers.append((cx, yc - 0.145, s if i % 2 == 0 else d))
+            ys = [0.25 + k * 0.41 for k in range(cuts)] if down else [yc - k * 0.41 for k in range(cuts)]
+            rect(c, "M1", cx - 0.105, min(ys) - 0.145, cx + 0.105, max(ys) + 0.145)
+            for y in ys:
+                rect(c, "Via1", cx - 0.095, y - 0.095, cx + 0.095, y + 0.095)
+            self.risers.append((cx, max(ys) + 0.145 if down else min(ys) - 0.145, net, 1))
         self.top = max(self.top, wf + 0.18)
         self.x = x0 + act[2]
         return x0, x0 + act[2]
@@ -227,7 +215,7 @@ class Row:
         rect(c, "M1", x0 + 0.1, 0.1, x0 + 0.4, h - 0.1)
         yc = h - 0.3
         rect(c, "Via1", x0 + 0.155, yc - 0.095, x0 + 0.345, yc + 0.095)
-        self.risers.append((x0 + 0.25, yc - 0.145, net))
+        self.risers.append((x0 + 0.25, yc - 0.145, net, 1))
         self.top = max(self.top, h)
         self.x = x0 + 0.5
         return x0, x0 + 0.5
@@ -242,26 +230,39 @@ class Row:
         self.cell.add(gdstk.Reference(dev, (x0, yo)))
         c = self.cell
         rect(c, "Via1", x0 + 0.155, -1.095, x0 + 0.345, -0.905)
-        self.risers.append((x0 + 0.25, -1.145, top_net))
+        self.risers.append((x0 + 0.25, -1.145, top_net, 1))
         yb = yo - 0.28
         rect(c, "M1", x0 + 0.02, yb - 0.13, x0 + 1.45, yb + 0.13)
         rect(c, "Via1", x0 + 1.105, yb - 0.095, x0 + 1.295, yb + 0.095)
-        self.risers.append((x0 + 1.2, yb - 0.145, bot_net))
+        self.risers.append((x0 + 1.2, yb - 0.145, bot_net, 1))
         self.x = x0 + 1.45
         self.bottom = min(getattr(self, "bottom", 0.0), yo - 0.7)
         return x0
 
-    def channel(self, order, pitch=0.8, width=0.4, full=(), y0=None, reach=None):
-        """M3 tracks, one a net in `order` (bottom first); nets in `full` span the whole row, nets in
-        `reach` from x = 0 to at least the given x (where the lane's buses meet them)."""
+    def channel(self, order, pitch=0.8, width=0.4, full=(), reach=None, wide=None):
+        """M3 tracks, one a net in `order` (bottom first), and the tracks under the row (`low`); nets in
+        `full` span the whole row, nets in `reach` from x = 0 to at least the given x (where the lane's
+        buses meet them); nets in `wide` get that width, and two Via2 cuts a riser."""
         c = self.cell
-        base = snap(self.top + 1.2) if y0 is None else y0
-        self.tracks = {net: snap(base + i * pitch) for i, net in enumerate(order)}
+        wide = wide or {}
+        wd = lambda net: wide.get(net, width)
+        y = snap(self.top + 1.2)
+        self.tracks = {}
+        for i, net in enumerate(order):
+            if i:
+                y += pitch + (wd(net) - width) / 2 + (wd(order[i - 1]) - width) / 2
+            self.tracks[net] = snap(y)
+        self.tracks.update(self.low)
         span = {}
-        for x, ys, net in self.risers:
-            ty = self.tracks[net]
-            rect(c, "M2", x - 0.14, ys, x + 0.14, ty + 0.2)
-            rect(c, "Via2", x - 0.095, ty - 0.095, x + 0.095, ty + 0.095)
+        for x, ys, net, _ in self.risers:
+            ty, w = self.tracks[net], wd(net)
+            cuts = [ty] if w < 1.0 else [ty - 0.205, ty + 0.205]
+            if net in self.low:
+                rect(c, "M2", x - 0.14, min(cuts) - 0.145, x + 0.14, ys)
+            else:
+                rect(c, "M2", x - 0.14, ys, x + 0.14, max(cuts) + 0.145)
+            for cy in cuts:
+                rect(c, "Via2", x - 0.095, cy - 0.095, x + 0.095, cy + 0.095)
             lo, hi = span.get(net, (x, x))
             span[net] = (min(lo, x), max(hi, x))
         self.width = snap(self.x + 0.8)
@@ -269,10 +270,10 @@ class Row:
             lo, hi = (0.0, self.width) if net in full else span.get(net, (0.0, 0.0))
             if reach and net in reach:
                 lo, hi = 0.0, max(hi, reach[net])
-            rect(c, "M3", lo - 0.3, ty - width / 2, hi + 0.3, ty + width / 2)
+            rect(c, "M3", lo - 0.3, ty - wd(net) / 2, hi + 0.3, ty + wd(net) / 2)
             span[net] = (lo - 0.3, hi + 0.3)
         self.span = span
-        self.chan_top = snap(base + (len(order) - 1) * pitch + width / 2)
+        self.chan_top = snap(y + wd(order[-1]) / 2)
         return self.tracks
 
     def well(self, x0, x1, y1):
@@ -304,13 +305,13 @@ def cap_block(cell, capdev, side, x, y, tracks, track_span, top_net="ct", bot_ne
     rect(cell, "M3", near(top_net) - d * 0.1, yt - 0.2, xt - d * 0.7, yt + 0.2)
 
 
-# ---------------------------------------------------------------- the switch unit cells
+# switch unit cells
 PORTS = ["vss", "vdd", "a", "b", "ck", "ckb"]
-# the port tracks, bottom first: b (a top plate in Tp and Tn) lowest, shielded from a by vss and from the
-# clock tracks by a and vdd; b and a reach only as far as the lane buses that meet them (BUS_X), not the
-# whole row, so a top plate runs beside the phase tracks for some 12 um, not 50
-PORT_ORDER = ["b", "vss", "a", "vdd", "ck", "ckb"]
-PORT_REACH = {"b": 12.5, "a": 16.0}
+# b (a plate) leaves Msw under the row and a (an input, vcm or vbh) above it, so a and b wires never run
+# side by side; each reaches only as far as the lane buses that meet it
+PORT_ORDER = ["vss", "a", "vdd", "ck", "ckb"]
+B_TRACK = -1.8
+WIDE = {"a": 1.0, "b": 1.0}
 
 
 def bootstrap_sw():
@@ -318,7 +319,7 @@ def bootstrap_sw():
     r = Row("bootstrap_sw")
     r.tap("p", "vss")
     r.gap(0.4)
-    r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b")          # Msw
+    r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b", low=B_TRACK, cuts=2)   # Msw
     r.mos(pcell("nmos", w="4u", l="0.13u", ng="2"), "cb", "g", "a")           # Mcba
     r.mos(pcell("nmos", w="6u", l="0.13u", ng="2"), "cb", "ck", "a")          # Mcbs
     r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "x", "ck", "cb")          # Mx1
@@ -350,7 +351,7 @@ def bootstrap_sw():
     r.tap("n", "vdd")
     r.well(w0, r.x, 2.0)
     order = PORT_ORDER + ["y", "x", "cb", "g", "ct"]
-    r.channel(order, full=["vss", "vdd", "ck", "ckb"], reach=PORT_REACH)
+    r.channel(order, full=["vss", "vdd", "ck", "ckb"], reach=port_reach(), wide=WIDE)
     cap = pcell("cmim", w="25.8u", l="25.8u")
     cap_block(r.cell, cap, "right", r.width + 6.0, r.tracks["vss"] - 1.5, r.tracks, r.span)
     return r
@@ -361,7 +362,7 @@ def boost_sw():
     r = Row("boost_sw")
     r.tap("p", "vss")
     r.gap(0.4)
-    r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b")          # Msw
+    r.mos(pcell("nmos", w="36u", l="0.13u", ng="12"), "a", "g", "b", low=B_TRACK, cuts=2)   # Msw
     r.mos(pcell("nmos", w="8u", l="0.13u", ng="2"), "cb", "ckb", "vss")       # Mcb1
     r.mos(pcell("nmos", w="12u", l="0.13u", ng="3"), "cb", "ckd", "vss")      # Mcb2
     r.mos(pcell("nmos", w="1.5u", l="0.25u", ng="1"), "ckm", "ckb", "vss")    # Md1n
@@ -397,7 +398,7 @@ def boost_sw():
     r.tap("n", "ct")
     r.well(w0, r.x, 3.0)
     order = PORT_ORDER + ["y", "ckm", "ckd", "cbm", "x", "cb", "g", "ct"]
-    r.channel(order, full=["vss", "vdd", "ck", "ckb"], reach=PORT_REACH)
+    r.channel(order, full=["vss", "vdd", "ck", "ckb"], reach=port_reach(), wide=WIDE)
     cap = pcell("cmim", w="15.3u", l="15.3u")
     cap_block(r.cell, cap, "right", r.width + 6.0, r.tracks["vss"] - 1.5, r.tracks, r.span)
     return r
@@ -427,16 +428,31 @@ def vbh_block():
     return r
 
 
-# ---------------------------------------------------------------- the top: lanes, array, vbh, rails
+# top: lanes, array, vbh, rails
 XL = 57.0           # a lane's inner edge from the array's axis (Vn, 53.1 um out, stays clear of the lane's tracks)
-BUSES = ["topp", "topn", "vss", "inp", "inn", "bp", "bn", "vcm", "vbh", "vdd", "phi2b", "phi2", "phi1b", "phi1",
-         "phi1eb", "phi1e"]
-BUS_X = {net: 2.0 + 1.6 * k for k, net in enumerate(BUSES)}    # lane-local x of each Metal4 bus (0.8 wide)
-Y_TOP = {"vss": 0.0, "vdd": 0.0, "vcm": 0.0, "inp": 0.0}         # placed above the lane columns by th_lanes()
-Y_BOT = {"vss": 0.0, "vdd": 0.0, "inn": 0.0}                    # placed below the vbh block by th_lanes()
+# lane Metal4 buses from the array outward (net, width): vss between the plates' and the inputs' buses, and
+# between the inputs and the rest; vdd between phi1eb and phi1e, which move opposite ways at the sampling edge
+BUSES = [("topp", 1.6), ("topn", 1.6), ("vss", 0.8), ("bp", 1.6), ("bn", 1.6), ("vss", 0.8), ("inp", 1.6),
+         ("inn", 1.6), ("vss", 0.8), ("vcm", 0.8), ("vbh", 0.8), ("phi2b", 0.8), ("phi2", 0.8), ("phi1b", 0.8),
+         ("phi1", 0.8), ("phi1eb", 0.8), ("vdd", 0.8), ("phi1e", 0.8)]
+BUS = []                                             # (net, lane-local x of the centre, width)
+for _net, _w in BUSES:
+    _x = BUS[-1][1] + BUS[-1][2] / 2 + 0.8 if BUS else 1.6
+    BUS.append((_net, _x + _w / 2, _w))
+BUS_X = {}
+for _net, _x, _w in BUS:
+    BUS_X.setdefault(_net, _x)
+BUS_W = dict((net, w) for net, _, w in BUS)
+A_NETS = ("inp", "inn", "vcm", "vbh")
+B_NETS = ("topp", "topn", "bp", "bn")
 
 
-# ---------------------------------------------------------------- the sampling-capacitor array
+def port_reach():
+    return {"a": max(BUS_X[n] + BUS_W[n] / 2 for n in A_NETS) + 0.2,
+            "b": max(BUS_X[n] + BUS_W[n] / 2 for n in B_NETS) + 0.2}
+
+
+# sampling-capacitor array
 P = 13.0          # unit pitch (um), but for PC across the array's two axes
 PC = 18.82        # the pitch across the axes: a grounded TopMetal1 shield 1.66 wide in the middle, 4.17 um from the
                   # top plates on either side, about as far as the outer units are from the dummies' plates (4.18)
@@ -494,12 +510,12 @@ def array(top):
     # lane B's Metal5 under it (Mid); the bottom-plate Metal5 buses above (both lanes) and below (lane B's
     # nearer). A lane's p and n buses are 7 um apart above and below, so its Vp and Vn are of one length.
     yT = {"p": R + 7.0, "n": R + 14.0}
-    yB1 = {"p": -(R + 12.0), "n": -(R + 16.0)}
-    yMid = {"p": -(R + 20.64), "n": -(R + 22.64)}
-    yB2 = {"n": -(R + 29.0), "p": -(R + 36.0)}
-    yTn = -(R + 7.5)                                # where Tn meets its top plate (Tp: at yT["p"])
-    botT = {"p": R + 1.5, "n": R + 3.0}
-    botB = {"B": {"p": -(R + 1.5), "n": -(R + 3.0)}, "A": {"n": -(R + 4.5), "p": -(R + 6.0)}}
+    yB1 = {"p": -(R + 15.0), "n": -(R + 19.0)}
+    yMid = {"p": -(R + 23.64), "n": -(R + 26.14)}
+    yB2 = {"n": -(R + 32.0), "p": -(R + 39.0)}
+    yTn = -(R + 11.5)                               # where Tn meets its top plate (Tp: at yT["p"])
+    botT = {"p": R + 1.75, "n": R + 4.0}            # bottom-plate Metal5 buses, 2 um wide
+    botB = {"B": {"p": -(R + 1.75), "n": -(R + 4.0)}, "A": {"n": -(R + 6.25), "p": -(R + 8.5)}}
     xV = {"p": R + 2.5, "n": R + 12.6}              # |x| of the lane's Vp, Vn (TopMetal2), 8 um apart
     dropA = xin - 4.9                               # lane A's p drop, left of its n line (at xin, on down itself)
     sB = {"p": -2.5, "n": -5.0}                     # lane B's TopVia1 down to Metal5, left of the crossing
@@ -515,9 +531,10 @@ def array(top):
         sig1.append((x - 1.0, y - 1.0, x + 1.0, y + 1.0))
         sig2.append((x - 1.05, y - 1.05, x + 1.05, y + 1.05))
 
-    def tv1(x, y):
-        topvia1(top, x, y)
-        sig1.append((x - 0.82, y - 0.82, x + 0.82, y + 0.82))
+    def tv1(x, y, n=2):
+        topvia1(top, x, y, n=n)
+        e = max(0.82, (0.42 + (n - 1) * 0.84) / 2 + 0.42)
+        sig1.append((x - e, y - e, x + e, y + e))
 
     cols = {}                             # (lane, pol) -> {"up": (x, [y of units]), "down": ...}
     for j in range(6):
@@ -530,7 +547,7 @@ def array(top):
             sig1.append((x - PLATE, y - PLATE, x + PLATE, y + PLATE))
             tv2(x, y)
             for dy in (-1.5, 1.5):
-                via(top, "M4", x, y + dy, n=2)
+                via(top, "M4", x, y + dy, n=3)
             cols.setdefault((net[0], net[1]), {}).setdefault("up" if j <= 2 else "down", (x, []))[1].append(y)
     # dummies: the ring's plates joined on Metal5 and TopMetal1 across the gaps, tied together by TopVia1
     for j in range(6):
@@ -550,11 +567,11 @@ def array(top):
     for (lane, pol), ends in cols.items():
         for end, (x, yu) in ends.items():
             ybb = botT[pol] if end == "up" else botB[lane][pol]
-            rect(top, "M4", x - 0.5, min(yu + [ybb]) - 0.6, x + 0.5, max(yu + [ybb]) + 0.6)
-            via(top, "M4", x, ybb, n=2)
+            rect(top, "M4", x - 1.5, min(yu + [ybb]) - 1.0, x + 1.5, max(yu + [ybb]) + 1.0)
+            via(top, "M4", x, ybb, n=3)
             xe = (-1 if lane == "A" else 1) * (XL + BUS_X["b" + pol])
-            rect(top, "M5", min(x, xe) - 0.5, ybb - 0.5, max(x, xe) + 0.5, ybb + 0.5)
-            via(top, "M4", xe, ybb)
+            rect(top, "M5", min(x, xe) - 1.0, ybb - 1.0, max(x, xe) + 1.0, ybb + 1.0)
+            via(top, "M4", xe, ybb, n=3)
     # top plates: a TopMetal2 line up each column to its bus above / before the crossing (lane A's n on past it)
     for (lane, pol), ends in cols.items():
         for end, (x, yu) in ends.items():
@@ -562,7 +579,17 @@ def array(top):
                 yb = yT[pol]
             else:
                 yb = yB2[pol] if (lane, pol) == ("A", "n") else yB1[pol]
-            tm("TM2", x - 1.05, min(yu + [yb]) - 1.05, x + 1.05, max(yu + [yb]) + 1.05)
+            if (lane, end) == ("A", "down"):
+                # a hop through TopMetal1: lane B's buses pass the crossing through two TopVia1 and Metal5,
+                # this evens the two lanes' resistance (and capacitance) to their far units
+                hop = (-(R + 2.5), -(R + 6.8))
+                tm("TM2", x - 1.05, hop[0] - 1.05, x + 1.05, max(yu) + 1.05)
+                tm("TM1", x - 1.0, hop[1] - 1.0, x + 1.0, hop[0] + 1.0)
+                tv2(x, hop[0])
+                tv2(x, hop[1])
+                tm("TM2", x - 1.05, yb - 1.05, x + 1.05, hop[1] + 1.05)
+            else:
+                tm("TM2", x - 1.05, min(yu + [yb]) - 1.05, x + 1.05, max(yu + [yb]) + 1.05)
             tv2(x, yb)
     for lane, d in (("A", -1), ("B", 1)):
         xp = d * (XL + BUS_X["topp"])             # the lane's topp / topn Metal4 bus
@@ -582,8 +609,8 @@ def array(top):
         tm("TM1", min(xn, d * xV["n"]) - 1.0, yTn - 1.0, max(xn, d * xV["n"]) + 1.0, yTn + 1.0)
         tv2(d * xV["n"], yTn)
         for x, y in ((xp, yT["p"]), (xn, yTn)):
-            topvia1(top, x, y)
-            via(top, "M4", x, y)
+            topvia1(top, x, y, n=2)
+            via(top, "M4", x, y, n=3)
     # below the array, before the crossing: lane A's p bus to its drop; lane B's buses to their TopVia1
     xa = cols[("A", "p")]["down"][0]
     tm("TM1", dropA - 1.0, yB1["p"] - 1.0, xa + 1.0, yB1["p"] + 1.0)
@@ -592,71 +619,90 @@ def array(top):
     tv2(dropA, yB2["p"])
     for pol in "pn":
         xb = cols[("B", pol)]["down"][0]
-        tm("TM1", min(xb, sB[pol]) - 1.0, yB1[pol] - 1.0, max(xb, sB[pol]) + 0.82, yB1[pol] + 1.0)
+        tm("TM1", min(xb, sB[pol]) - 1.0, yB1[pol] - 1.0, max(xb, sB[pol]) + 1.05, yB1[pol] + 1.05)
         # the crossing: Metal5 down at sB, across under lane A's drops at yMid, up at xB
         tv1(sB[pol], yB1[pol])
         tv1(xB[pol], yB2[pol])
-        rect(top, "M5", sB[pol] - 0.3, yMid[pol] - 0.3, sB[pol] + 0.3, yB1[pol])
-        rect(top, "M5", sB[pol] - 0.3, yMid[pol] - 0.3, xB[pol] + 0.3, yMid[pol] + 0.3)
-        rect(top, "M5", xB[pol] - 0.3, yB2[pol], xB[pol] + 0.3, yMid[pol] + 0.3)
+        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, sB[pol] + 0.6, yB1[pol])
+        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, xB[pol] + 0.6, yMid[pol] + 0.6)
+        rect(top, "M5", xB[pol] - 0.6, yB2[pol], xB[pol] + 0.6, yMid[pol] + 0.6)
     # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
     g = a - PLATE - 1.64                                                       # 1.64 clear of the ring's plates
     reg1 = [(-0.83, -c, 0.83, c), (-c, -0.83, c, 0.83),                      # the core's two axes
             (-g, c, g, yT["n"] + 1.5),                                         # between the lanes' buses above
             (-g, yMid["n"] - 2.0, g, -c),                                      # between the lanes' buses below
-            (dropA - 3.05, yMid["n"] - 2.0, xin + 3.05, yMid["p"] + 2.0),      # over the crossing
-            (xin + 1.0, yB2["n"] - 1.0, xB["n"] - 0.82, yMid["n"] - 2.0)]      # between the n buses after it
+            (dropA - 3.05, yMid["n"] - 2.0, xB["n"] - 1.05, yMid["p"] + 2.0),      # over the crossing
+            (xin + 1.0, yB2["n"] - 1.0, xB["n"] - 1.05, yMid["n"] - 2.0)]      # between the n buses after it
     for x in (-(xin + P), -xin, xin, xin + P):                                 # over the bottom-plate buses
-        reg1.append((x - 3.0, -(R + 9.36), x + 3.0, -c))                       # where the lines below cross them
+        reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -c))                       # where the lines below cross them
     reg2 = [(-1.5, yB1["n"] - 1.0, 1.5, yT["n"] + 1.0)]
     vss_fill(top, "TM1", reg1, sig1, 1.64, 1.64)
     # a grounded Metal5 line below the bottom-plate buses, tied to the TopMetal1 fill: lane A's p bus then has vss
     # and its n bus beside it, as lane B's has the ring; 1.6 um clear, where the extraction (build/coup.sh,
     # 2026-12-20) gave the two lanes' bottom plates the same capacitance within 0.3 fF
-    rect(top, "M5", -(R + 0.5), -(R + 8.9), R + 0.5, -(R + 8.1))
+    rect(top, "M5", -(R + 0.5), -(R + 10.7), R + 0.5, -(R + 9.9))
     for x in (-(xin + P), -xin, xin, xin + P):
-        topvia1(top, x, -(R + 8.5))
+        topvia1(top, x, -(R + 10.3))
     vss_fill(top, "TM2", reg2, sig2, 2.0, 2.0)
     for y in (R + 10.0, -(R + 5.0)):
         rect(top, "TV2", -0.45, y - 0.45, 0.45, y + 0.45)
-    return {"top_Ap": yT["p"], "top_Bp": yT["p"], "top_An": yTn, "top_Bn": yTn}, ring
+    return {"top_Ap": yT["p"], "top_Bp": yT["p"], "top_An": yTn, "top_Bn": yTn,
+            "bot_bp_top": botT["p"], "bot_bn_top": botT["n"], "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]),
+            "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]), "lowest": yB2["p"] - 1.1}, ring
 
 
 def th_lanes():
     bs, bo, vb = bootstrap_sw(), boost_sw(), vbh_block()
     top = gdstk.Cell("th_lanes")
     bus, ring = array(top)
-    # lane column, top to bottom; unit origin y chosen so Tp's and Tn's b tracks meet the top-plate buses
-    units = []
-    bo_h = bo.cell.bounding_box()[1][1]      # unit tops above their origin
+    # lane column: the four input switches at the top, the hold and top-plate switches at the array's edges
+    gap = 4.2
+    bo_h = bo.cell.bounding_box()[1][1]
     bs_h = bs.cell.bounding_box()[1][1]
     y_tp = bus["top_Ap"] - bo.tracks["b"]
     y_tn = bus["top_An"] - bo.tracks["b"]
-    units.append(("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"}))
-    y = y_tp + bo_h + 2.6
+    units = [("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"})]
+    y = y_tp + bo_h + gap
     units.append(("Hp", bo, y, {"a": "vbh", "b": "bp", "ck": "phi2", "ckb": "phi2b"}))
-    y += bo_h + 2.6
-    units.append(("Sp2", bs, y, {"a": "inp", "b": "bp", "ck": "phi1", "ckb": "phi1b"}))
-    y += bs_h + 2.6
-    units.append(("Sp1", bs, y, {"a": "inp", "b": "bp", "ck": "phi1", "ckb": "phi1b"}))
+    y += bo_h + gap
+    for name in ("Sp2", "Sn2", "Sn1", "Sp1"):
+        pol = name[1]
+        units.append((name, bs, y, {"a": "in" + pol, "b": "b" + pol, "ck": "phi1", "ckb": "phi1b"}))
+        y += bs_h + gap
     units.append(("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}))
-    y = y_tn - 2.6 - bo_h
-    units.append(("Hn", bo, y, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}))
-    y -= 2.6 + bs_h
-    units.append(("Sn2", bs, y, {"a": "inn", "b": "bn", "ck": "phi1", "ckb": "phi1b"}))
-    y -= 2.6 + bs_h
-    units.append(("Sn1", bs, y, {"a": "inn", "b": "bn", "ck": "phi1", "ckb": "phi1b"}))
-    # the top rails 15 um above Sp1's channel; the vbh block (its XCHB's top) 5.4 um below Sn1's origin, the
-    # bottom rails below it
-    y0 = units[3][2] + bs.chan_top + 15.0
-    Y_TOP.update(vss=y0, vdd=y0 + 2.0, vcm=y0 + 4.0, inp=y0 + 6.0)
-    vy = y - 5.4 - (vb.tracks["vss"] + 35.1)
+    y_hn = y_tn - gap - bo_h
+    units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}))
+    # top rails, 15 um above Sp1's channel: the inputs a pair between vss rails
+    y0 = units[-3][2] + bs.chan_top + 15.0
+    rails = [("vss", y0, 1.0), ("vdd", y0 + 2.0, 1.0), ("vcm", y0 + 4.0, 1.0), ("vss", y0 + 6.0, 1.0),
+             ("inp", y0 + 8.5, 2.0), ("inn", y0 + 11.0, 2.0), ("vss", y0 + 13.5, 1.0)]
+    y_port = y0 + 13.5                        # the phase buses' ports
+    # the vbh strap below Hn and the array, the vbh block below it, the bottom rails (its supplies) below that
+    yv = min(y_hn - 3.6, bus["lowest"] - 2.0)
+    vy = yv - 3.4 - (vb.tracks["vss"] + 35.1)
     yb0 = vy + vb.bottom - 2.0
-    Y_BOT.update(vss=yb0, vdd=yb0 - 2.0, inn=yb0 - 4.0)
-    lane_nets = {"A": {}, "B": {}}
+    rails += [("vss", yb0, 1.0), ("vdd", yb0 - 2.0, 1.0)]
+    # taps a bus: unit port tracks, rails, array joins
+    taps = {}
+    for net, yr, _ in rails:
+        taps.setdefault(net, []).append(yr)
+    taps.setdefault("vss", []).append(0.0)
+    taps["vbh"] = [yv]
+    for net in ("bp", "bn"):
+        taps[net] = [bus["bot_" + net + "_top"], bus["bot_" + net + "_bottom"]]
+    taps["topp"] = [bus["top_Ap"]]
+    taps["topn"] = [bus["top_An"]]
+    for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
+        taps[net] = [y_port]
+    for name, row, yo, ports in units:
+        for port, ty in row.tracks.items():
+            if port in PORTS:
+                taps.setdefault(ports.get(port, port), []).append(yo + ty)
+    # inn reaches as low as inp, so both inputs carry the same wire
+    taps["inn"].append(min(taps["inp"]))
+    taps["inp"].append(min(taps["inn"]))
     for lane, d in (("A", -1), ("B", 1)):
         X = lambda x: d * (XL + x)
-        reach = {}                             # net -> (lowest, highest) unit port track on its bus
         for name, row, yo, ports in units:
             if d > 0:
                 top.add(gdstk.Reference(row.cell, (XL, yo)))
@@ -666,40 +712,30 @@ def th_lanes():
                 if port not in PORTS:
                     continue
                 net = ports.get(port, port)
-                via(top, "M3", X(BUS_X[net]), yo + ty)
-                lo, hi = reach.get(net, (yo + ty, yo + ty))
-                reach[net] = (min(lo, yo + ty), max(hi, yo + ty))
-                if port in ("a", "b"):
-                    via(top, "M3", X(BUS_X[net]) + d * 0.0, yo + ty)
-        # buses: the long ones from the bottom rails to the top rails; the input trunk's only as far as its
-        # switches: inp from its top rail down to the lower Sp unit, inn from its bottom rail up to the upper
-        # Sn unit (run the full height, each carried some 220 fF of wire, and the buffer settled slower from
-        # the other lane's track start: kick 0.46 mV at ff_hot; design note th-lanes-layout)
-        for net, bx in BUS_X.items():
-            if net in ("topp", "topn"):
-                continue
-            y0, y1 = Y_BOT["inn"] - 0.6, Y_TOP["inp"] + 0.6
-            if net == "inp":
-                y0 = reach["inp"][0] - 0.6
-            elif net == "inn":
-                y1 = reach["inn"][1] + 0.6
-            rect(top, "M4", X(bx) - 0.4, y0, X(bx) + 0.4, y1)
-        # top plates: TopMetal1 bus to a TopVia1 stack down to the short topp / topn Metal4 bus
-        for net, key, yt in (("topp", "top_%sp" % lane, y_tp), ("topn", "top_%sn" % lane, y_tn)):
-            yb, yb2 = bus[key], yt + bo.tracks["b"]
-            xb = X(BUS_X[net])
-            rect(top, "M4", xb - 0.4, min(yb, yb2) - 0.8, xb + 0.4, max(yb, yb2) + 0.8)
-    # rails and trunks (Metal3) across both lanes, ports labelled at the axis
-    xr = XL + BUS_X["phi1e"] + 1.0
-    for net, yr in list(Y_TOP.items()) + list(Y_BOT.items()):
-        rect(top, "M3", -xr, yr - 0.5, xr, yr + 0.5)
-        for d in (-1, 1):
-            via(top, "M3", d * (XL + BUS_X[net]), yr)
-    # vbh block below the lane columns, its output fed from the axis to both lanes' vbh buses on Metal5 in the gap
-    # between the block and Sn1, far from the top-plate buses
+                for bn, bx, bw in BUS:
+                    if bn == net:
+                        via(top, "M3", X(bx), yo + ty, n=2 if port in ("a", "b") else 1)
+        for net, bx, bw in BUS:
+            lo, hi = min(taps[net]), max(taps[net])
+            rect(top, "M4", X(bx) - bw / 2, lo - 0.7, X(bx) + bw / 2, hi + 0.7)
+        # the bottom-plate buses doubled on Metal5 from their switches down to the array, above the plates' own
+        # Metal5 buses (which cross them)
+        for net in ("bp", "bn"):
+            y0, y1 = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
+            rect(top, "M5", X(BUS_X[net]) - 0.8, y0, X(BUS_X[net]) + 0.8, y1)
+            for k in range(int((y1 - y0 - 1.0) // 10.0) + 1):
+                via(top, "M4", X(BUS_X[net]), y0 + 0.6 + 10.0 * k, n=2)
+    # rails (Metal3) across both lanes, each as far as its outermost bus; ports labelled at the axis
+    for net, yr, w in rails:
+        xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
+        rect(top, "M3", -xr, yr - w / 2, xr, yr + w / 2)
+        for bn, bx, bw in BUS:
+            if bn == net:
+                for d in (-1, 1):
+                    via(top, "M3", d * (XL + bx), yr, n=2 if w >= 2.0 else 1)
+    # vbh block, its output fed from the axis to both lanes' vbh buses on Metal5
     vx = -vb.width / 2
     top.add(gdstk.Reference(vb.cell, (vx, vy)))
-    yv = y - 2.7
     ytv = vy + vb.tracks["vbh"]
     via(top, "M3", 0.0, ytv)
     rect(top, "M4", -0.4, ytv, 0.4, yv)
@@ -707,48 +743,43 @@ def th_lanes():
     rect(top, "M5", -(XL + BUS_X["vbh"]) - 0.5, yv - 0.5, XL + BUS_X["vbh"] + 0.5, yv + 0.5)
     for d in (-1, 1):
         via(top, "M4", d * (XL + BUS_X["vbh"]), yv)
-    # vbh block supplies: Metal4 down from its vss / vdd tracks to the bottom rails
+    # vbh block supplies down to the bottom rails
     for net, dx in (("vss", 0.6), ("vdd", 2.0)):
         ty = vy + vb.tracks[net]
-        xx = vx + dx - 0.3 + 0.0
+        yr = next(y for n, y, _ in rails if n == net and y < vy)
+        xx = vx + dx - 0.3
         via(top, "M3", xx, ty)
-        rect(top, "M4", xx - 0.4, Y_BOT[net] - 0.4, xx + 0.4, ty)
-        via(top, "M3", xx, Y_BOT[net])
-    # dummies: the ring's Metal5 to each lane's vss bus at the array's middle
+        rect(top, "M4", xx - 0.4, yr - 0.4, xx + 0.4, ty)
+        via(top, "M3", xx, yr)
+    # dummies' ring to each lane's inner vss bus at the array's middle
     for d in (-1, 1):
         rect(top, "M5", d * 2.5 * P, -1.0, d * (XL + BUS_X["vss"]), 1.0)
-        via(top, "M4", d * (XL + BUS_X["vss"]), 0.0)
+        via(top, "M4", d * (XL + BUS_X["vss"]), 0.0, n=2)
     # ports
-    label(top, "M3", "inp", 0.0, Y_TOP["inp"])
-    label(top, "M3", "vcm", 0.0, Y_TOP["vcm"])
-    label(top, "M3", "vdd12", 0.0, Y_TOP["vdd"])
-    label(top, "M3", "vss", 0.0, Y_TOP["vss"])
-    label(top, "M3", "inn", 0.0, Y_BOT["inn"])
+    for net, yr, _ in rails[1:6]:
+        label(top, "M3", {"vdd": "vdd12"}.get(net, net), 0.0, yr)
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
-            label(top, "M4", f"phi{lane}{net[3:]}", d * (XL + BUS_X[net]), Y_TOP["inp"] + 0.3)
+            label(top, "M4", f"phi{lane}{net[3:]}", d * (XL + BUS_X[net]), y_port)
         for pn in ("p", "n"):
             key = "top_%s%s" % (lane.upper(), pn)
             xe = d * (XL + BUS_X["topp" if pn == "p" else "topn"])
             label(top, "TM1", f"top{lane}_{pn}", xe - d * 3.0, bus[key])
-    # the bottom plates named in the top cell (architecture: a bench probes v(xdut.xa.bp) and signoff renames
-    # it xa_bp; under a layout fault, whose extraction no longer matches, only nets named in the top cell keep
-    # their names): on each lane's bp / bn Metal4 bus at the array's axis
+    # the bottom plates named in the top cell, so a bench's probe finds them even in a faulted extraction
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("bp", "bn"):
             name_net(top, "M4", f"x{lane}_{net}", d * (XL + BUS_X[net]), 0.0)
-    # the bottom-plate switches' boosted gates named too (the clk bench times v(xl.xa.xsp1.g) and its kin):
-    # Sp1 and Sp2 are alike and in parallel, so LVS alone can't tell which gate is whose
+    # the bottom switches' gates named too: Sp1 and Sp2 are alike and in parallel, so LVS can't tell them apart
     x_g = sum(bs.span["g"]) / 2
     for lane, d in (("a", -1), ("b", 1)):
         for name, row, yo, ports in units:
             if row is bs:
                 name_net(top, "M3", f"x{lane}_x{name.lower()}_g", d * (XL + x_g), yo + bs.tracks["g"])
-    return top, (bs, bo, vb)
+    return top
 
 
 def write():
-    top, _ = th_lanes()
+    top = th_lanes()
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(top, *top.dependencies(True))
     out = BUILD / "gds" / "th_lanes.gds"
@@ -757,22 +788,5 @@ def write():
     print(out)
 
 
-def unit_test(which):
-    """A unit cell alone with its ports labelled (for checking it on its own)."""
-    r = bootstrap_sw() if which == "bootstrap_sw" else boost_sw()
-    for net in PORTS:
-        y = r.tracks[net]
-        label(r.cell, "M3", net, 0.2, y)
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(r.cell, *r.cell.dependencies(True))
-    out = BUILD / "h1" / f"{which}.gds"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(str(out))
-    print(out)
-
-
 if __name__ == "__main__":
-    if len(sys.argv) > 2 and sys.argv[1] == "--unit":
-        unit_test(sys.argv[2])
-    else:
-        write()
+    write()
