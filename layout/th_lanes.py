@@ -435,16 +435,24 @@ XL = 57.0           # a lane's inner edge from the array's axis (Vn, 53.1 um out
 BUSES = [("topp", 1.6), ("topn", 1.6), ("vss", 0.8), ("bp", 1.6), ("bn", 1.6), ("vss", 0.8), ("inp", 1.6),
          ("inn", 1.6), ("vss", 0.8), ("vcm", 0.8), ("vbh", 0.8), ("phi2b", 0.8), ("phi2", 0.8), ("phi1b", 0.8),
          ("phi1", 0.8), ("phi1eb", 0.8), ("vdd", 0.8), ("phi1e", 0.8)]
-BUS = []                                             # (net, lane-local x of the centre, width)
-for _net, _w in BUSES:
-    _x = BUS[-1][1] + BUS[-1][2] / 2 + 0.8 if BUS else 1.6
-    BUS.append((_net, _x + _w / 2, _w))
-BUS_X = {}
-for _net, _x, _w in BUS:
-    BUS_X.setdefault(_net, _x)
-BUS_W = dict((net, w) for net, _, w in BUS)
 A_NETS = ("inp", "inn", "vcm", "vbh")
 B_NETS = ("topp", "topn", "bp", "bn")
+
+
+def bus_places():
+    """(net, lane-local x of the centre, width) of each bus, 0.8 um apart."""
+    out, edge = [], 1.6
+    for net, w in BUSES:
+        out.append((net, edge + w / 2, w))
+        edge += w + 0.8
+    return out
+
+
+BUS = bus_places()
+BUS_X = {}
+for net, x, _ in reversed(BUS):
+    BUS_X[net] = x                     # a net's innermost bus
+BUS_W = {net: w for net, _, w in BUS}
 
 
 def port_reach():
@@ -485,19 +493,12 @@ def vss_fill(cell, layer, region, signal, space, width):
 def array(top):
     """16 units and 20 dummies (6 x 6, centred on the origin), their lines and buses out to both lanes.
 
-    Each column of a quadrant (two units, one capacitor) has one TopMetal2 line over its units' top plates
-    (TopVia2 on each) and one Metal4 line under their bottom plates (Via4), at the column's centre: the upper
-    quadrants' lines run up to buses above the array, the lower quadrants' down to buses below; no line passes
-    over another capacitor's unit. Above the array each lane's top-plate buses (TopMetal1) go out to its own side.
-    Below it lane A's columns sit on the right and lane B's on the left, so the lanes' buses cross once, beside
-    the axis: lane A's n line and a drop from its p bus go on down on TopMetal2, lane B's buses pass under them on
-    Metal5, a grounded TopMetal1 plate between. A TopMetal2 line on each side joins a lane's buses above and
-    below the array (Vp, Vn), beside the array, clear of the lane's phase tracks. Grounded fill (vss, joined to
-    the dummies' ring): TopMetal1 along both axes of the core, between the lanes' buses, over the bottom-plate
-    buses below the array (which the other lane's lines cross) and over the crossing; TopMetal2 along the vertical
-    axis between the lanes' inner lines. Extracted (build/coup.sh, 2026-12-20): 0.06 fF at most between a top plate
-    of lane A and one of lane B (pp 0.03, nn 0.06, pn 0.01, np 0.02), each top plate 57.2 to 57.5 fF of wiring.
-    Returns {"top_Ap": y, ...}: where each lane's Tp and Tn units meet their top plate, and the ring's outer edge."""
+    Each quadrant column (one capacitor) has a TopMetal2 line over its top plates and a Metal4 line under its
+    bottom plates, running out of the array: up from the upper quadrants, down from the lower ones. Below the
+    array the lanes' buses cross once: lane A's on TopMetal2, lane B's under them on Metal5 with a grounded
+    TopMetal1 plate between; lane A's far columns hop through TopMetal1 so both lanes pass the same number of
+    vias. TopMetal2 lines beside the array (Vp, Vn) join each lane's buses above and below it. Returns the
+    levels where the lanes meet the array (top plates at Tp and Tn, bottom-plate buses) and the ring's edge."""
     cap = pcell("cmim", w=UNIT, l=UNIT)
     half = 9.07 / 2
     a = PC / 2
@@ -637,9 +638,7 @@ def array(top):
         reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -c))                       # where the lines below cross them
     reg2 = [(-1.5, yB1["n"] - 1.0, 1.5, yT["n"] + 1.0)]
     vss_fill(top, "TM1", reg1, sig1, 1.64, 1.64)
-    # a grounded Metal5 line below the bottom-plate buses, tied to the TopMetal1 fill: lane A's p bus then has vss
-    # and its n bus beside it, as lane B's has the ring; 1.6 um clear, where the extraction (build/coup.sh,
-    # 2026-12-20) gave the two lanes' bottom plates the same capacitance within 0.3 fF
+    # grounded Metal5 line below the bottom-plate buses: lane A's outer bus sees vss as lane B's sees the ring
     rect(top, "M5", -(R + 0.5), -(R + 10.7), R + 0.5, -(R + 9.9))
     for x in (-(xin + P), -xin, xin, xin + P):
         topvia1(top, x, -(R + 10.3))
