@@ -122,6 +122,16 @@ def r_figures(path):
             print(f"lane {lane.upper()} {pol}: top switch to units {' '.join(f'{r:.2f}' for r in rt)} ohm; "
                   f"bottom switches to units {' '.join(f'{r:.2f}' for r in rb)} ohm; "
                   f"largest sum {max(a + b for a, b in zip(rt, rb)):.2f} ohm")
+    gates = defaultdict(list)              # (gate net, unit) -> gate nodes of the unit's devices
+    for name, nodes, model in devs:
+        if model.startswith("sg13") and len(nodes) > 2:
+            unit = "_".join(base(nodes[0]).split("_")[:2])
+            gates[(base(nodes[1]), unit)].append(nodes[1])
+    for lane in "ab":
+        eb = f"phi{lane}1eb"
+        for unit in ("xtp", "xtn"):
+            r = resistance(by_net[eb], gates[(eb, f"x{lane}_{unit}")], eb)
+            print(f"R({eb} port to lane {lane.upper()}'s {unit[1:]} gates) = {r:.2f} ohm")
     for net, pol in (("inp", "p"), ("inn", "n")):
         for lane in "ab":
             sw = terminals[(net, f"x{lane}_xs{pol}1_g")] + terminals[(net, f"x{lane}_xs{pol}2_g")]

@@ -720,10 +720,10 @@ def th_lanes():
         # the bottom-plate buses doubled on Metal5 from their switches down to the array, above the plates' own
         # Metal5 buses (which cross them)
         for net in ("bp", "bn"):
-            y0, y1 = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
-            rect(top, "M5", X(BUS_X[net]) - 0.8, y0, X(BUS_X[net]) + 0.8, y1)
-            for k in range(int((y1 - y0 - 1.0) // 10.0) + 1):
-                via(top, "M4", X(BUS_X[net]), y0 + 0.6 + 10.0 * k, n=2)
+            lo, hi = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
+            rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
+            for k in range(int((hi - lo - 1.0) // 10.0) + 1):
+                via(top, "M4", X(BUS_X[net]), lo + 0.6 + 10.0 * k, n=2)
     # rails (Metal3) across both lanes, each as far as its outermost bus; ports labelled at the axis
     for net, yr, w in rails:
         xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
