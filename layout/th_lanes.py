@@ -581,8 +581,8 @@ def array(top):
             else:
                 yb = yB2[pol] if (lane, pol) == ("A", "n") else yB1[pol]
             if (lane, end) == ("A", "down"):
-                # a hop through TopMetal1: lane B's buses pass the crossing through two TopVia1 and Metal5,
-                # this evens the two lanes' resistance (and capacitance) to their far units
+                # TopMetal1 hop: two TopVia2 against lane B's two TopVia1 at the crossing, so both lanes
+                # reach their far units through the same resistance and capacitance
                 hop = (-(R + 2.5), -(R + 6.8))
                 tm("TM2", x - 1.05, hop[0] - 1.05, x + 1.05, max(yu) + 1.05)
                 tm("TM1", x - 1.0, hop[1] - 1.0, x + 1.0, hop[0] + 1.0)
@@ -654,7 +654,7 @@ def th_lanes():
     bs, bo, vb = bootstrap_sw(), boost_sw(), vbh_block()
     top = gdstk.Cell("th_lanes")
     bus, ring = array(top)
-    # lane column: the four input switches at the top, the hold and top-plate switches at the array's edges
+    # lane column: input switches at the top, Tp and Tn at the array's edges
     gap = 4.2
     bo_h = bo.cell.bounding_box()[1][1]
     bs_h = bs.cell.bounding_box()[1][1]
@@ -671,17 +671,17 @@ def th_lanes():
     units.append(("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}))
     y_hn = y_tn - gap - bo_h
     units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}))
-    # top rails, 15 um above Sp1's channel: the inputs a pair between vss rails
+    # top rails: the inputs a pair between vss rails
     y0 = units[-3][2] + bs.chan_top + 15.0
     rails = [("vss", y0, 1.0), ("vdd", y0 + 2.0, 1.0), ("vcm", y0 + 4.0, 1.0), ("vss", y0 + 6.0, 1.0),
              ("inp", y0 + 8.5, 2.0), ("inn", y0 + 11.0, 2.0), ("vss", y0 + 13.5, 1.0)]
     y_port = y0 + 13.5                        # the phase buses' ports
-    # the vbh strap below Hn and the array, the vbh block below it, the bottom rails (its supplies) below that
+    # vbh strap, vbh block, its supply rails
     yv = min(y_hn - 3.6, bus["lowest"] - 2.0)
     vy = yv - 3.4 - (vb.tracks["vss"] + 35.1)
     yb0 = vy + vb.bottom - 2.0
     rails += [("vss", yb0, 1.0), ("vdd", yb0 - 2.0, 1.0)]
-    # taps a bus: unit port tracks, rails, array joins
+    # bus taps
     taps = {}
     for net, yr, _ in rails:
         taps.setdefault(net, []).append(yr)
@@ -717,14 +717,13 @@ def th_lanes():
         for net, bx, bw in BUS:
             lo, hi = min(taps[net]), max(taps[net])
             rect(top, "M4", X(bx) - bw / 2, lo - 0.7, X(bx) + bw / 2, hi + 0.7)
-        # the bottom-plate buses doubled on Metal5 from their switches down to the array, above the plates' own
-        # Metal5 buses (which cross them)
+        # bp and bn doubled on Metal5, above the plates' own Metal5 buses
         for net in ("bp", "bn"):
             lo, hi = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
             rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
             for k in range(int((hi - lo - 1.0) // 10.0) + 1):
                 via(top, "M4", X(BUS_X[net]), lo + 0.6 + 10.0 * k, n=2)
-    # rails (Metal3) across both lanes, each as far as its outermost bus; ports labelled at the axis
+    # rails, each to its outermost bus
     for net, yr, w in rails:
         xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
         rect(top, "M3", -xr, yr - w / 2, xr, yr + w / 2)
@@ -732,7 +731,7 @@ def th_lanes():
             if bn == net:
                 for d in (-1, 1):
                     via(top, "M3", d * (XL + bx), yr, n=2 if w >= 2.0 else 1)
-    # vbh block, its output fed from the axis to both lanes' vbh buses on Metal5
+    # vbh block and strap
     vx = -vb.width / 2
     top.add(gdstk.Reference(vb.cell, (vx, vy)))
     ytv = vy + vb.tracks["vbh"]
@@ -742,7 +741,7 @@ def th_lanes():
     rect(top, "M5", -(XL + BUS_X["vbh"]) - 0.5, yv - 0.5, XL + BUS_X["vbh"] + 0.5, yv + 0.5)
     for d in (-1, 1):
         via(top, "M4", d * (XL + BUS_X["vbh"]), yv)
-    # vbh block supplies down to the bottom rails
+    # vbh block supplies
     for net, dx in (("vss", 0.6), ("vdd", 2.0)):
         ty = vy + vb.tracks[net]
         yr = next(y for n, y, _ in rails if n == net and y < vy)
@@ -750,7 +749,7 @@ def th_lanes():
         via(top, "M3", xx, ty)
         rect(top, "M4", xx - 0.4, yr - 0.4, xx + 0.4, ty)
         via(top, "M3", xx, yr)
-    # dummies' ring to each lane's inner vss bus at the array's middle
+    # dummies' ring to vss
     for d in (-1, 1):
         rect(top, "M5", d * 2.5 * P, -1.0, d * (XL + BUS_X["vss"]), 1.0)
         via(top, "M4", d * (XL + BUS_X["vss"]), 0.0, n=2)
