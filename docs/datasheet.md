@@ -330,9 +330,9 @@ skew within 1.76 ps (sigma 0.60 ps) and the difference of their track time const
 ![interleaved SFDR before and after correction](plots/ti_sfdr.png)
 
 **Layout of the lanes** (`docs/plots/th_lanes_layout.png`, by `layout/plot_layout.py` from the GDS that
-`layout/th_lanes.py` draws at 8b15c5a, the same script as 02da9da): lane A's switches on the left, lane
-B's the mirror image on the right, and between them the sampling capacitors, four MIM units each in a
-4 x 4 common-centroid core ringed by 20 dummies (design note th-lanes-layout).
+`layout/th_lanes.py` draws at 5ff0fbf, a later layout than the sign-off run's): lane A's switches on the
+left, lane B's the mirror image on the right, and between them the sampling capacitors, four MIM units each
+in a 4 x 4 common-centroid core ringed by 20 dummies (design note th-lanes-layout).
 
 ![th_lanes layout](plots/th_lanes_layout.png)
 

@@ -1,8 +1,9 @@
 # th_lanes layout (layout/th_lanes.py)
 
 How the drawn lanes are built, and what was seen on the way. Checks: `signoff run signoff/lanes.toml
---only drc,lvs` (the kit's KLayout deck; Magic extraction and netgen), and the unit cells alone through a
-private configuration listing one cell (build/h1/, not committed).
+--only drc,lvs` (the kit's KLayout deck; Magic extraction and netgen). `python3 layout/lanes_figures.py
+C_NETLIST [RC_NETLIST]` prints the couplings, net capacitances and sampling-path resistances named below
+from Magic's extractions; `python3 layout/mirror_xor.py [GDS]` the mirrored XOR of the array region.
 
 ## Structure
 - Devices are the kit's PCells (nmos, pmos, nmosHV, cmim, rhigh), each made by its own `klayout -zz -r`
@@ -10,28 +11,146 @@ private configuration listing one cell (build/h1/, not committed).
   marker layers and their pin shapes, and places them with gdstk.
 - A unit cell (`bootstrap_sw`, `boost_sw`, the vbh block) is one row of devices, actives from y = 0, under
   a channel of Metal3 tracks, one a net. Every source/drain stripe gets a Via1 near its top and an M2 riser
-  to its net's track; each device's gates are joined by a poly bar under the active, contacted to an M1 bar
-  whose Via1 and riser sit left of the device. Substrate and well ties are columns in the row (LU.b: no
-  nMOS far from a tie); each pMOS group sits in one n-well island with its tie (ct or vdd, as in the
-  schematic). The boost capacitor lies beside the channel, its plates taken down to the ct and cb tracks.
-- Sampling capacitors: each 0.5 pF capacitor is four 9.07 um cmim units (schematic changed to match:
-  cells/sampler_lane.spice), 16 units in a 4 x 4 core whose every capacitor has its centroid at the
-  array's centre, ringed by 20 dummies with both plates on vss. Lane A's units fill the upper-left and
-  lower-right quadrants, lane B's the mirror quadrants; in a quadrant each column of two units is one
-  capacitor (p outer, n inner), so the two lanes' units meet only across the array's axes, where the
-  pitch opens from 13 to 18.82 um for a grounded TopMetal1 cross (and a grounded TopMetal2 strip on the
-  vertical axis). Top plates: TopMetal1 units, a TopVia2 each onto its column's one TopMetal2 line, which
-  passes over no other capacitor's unit; above the array each lane's buses go straight out to its own
-  side, below it the lanes cross once near the axis (A over on TopMetal2, B under on Metal5, a grounded
-  TopMetal1 plate between); a TopMetal2 pair on each side joins a lane's buses above and below. Bottom
-  plates: a Via4 each onto a Metal4 column line, to Metal5 buses.
-- Lanes: eight unit cells a column (Sp1 Sp2 Hp Tp above the array's axis, Tn Hn Sn2 Sn1 below), lane B's
-  column the mirror of lane A's about the array's axis. Sixteen vertical Metal4 buses over each column
-  carry every net of the lane and drop Via3 onto the unit cells' port tracks; the phase buses (phi1eb
-  among them) are mirror images, so equal in length, load and neighbours. The top-plate buses (topp,
-  topn) are short and sit beside vss, away from the phase buses.
-- inp and vcm enter at the top on the cell's axis, inn at the bottom, and run to both lanes' buses over
-  equal lengths; vbh leaves the vbh block on the axis (Metal4 up, a Metal5 strap out to both lanes).
+  to its net's track, except the main switch Msw's plate side (port b): its stripes take their Via1 at the
+  bottom and go down to a track of their own under the row, so the plate's and the input's (port a) wires
+  never run side by side. Msw's stripes have two Via1 and two Via2 cuts each; the a and b tracks are 1 um
+  wide. Each device's gates are joined by a poly bar under the active, contacted to an M1 bar whose Via1
+  and riser sit left of the device. Substrate and well ties are columns in the row (LU.b); each pMOS group
+  sits in one n-well island with its tie (ct or vdd, as in the schematic). The boost capacitor lies beside
+  the channel, its plates taken down to the ct and cb tracks.
+- Sampling capacitors: each 0.5 pF capacitor is four 9.07 um cmim units (cells/sampler_lane.spice), 16
+  units in a 4 x 4 core whose every capacitor has its centroid at the array's centre, ringed by 20 dummies
+  with both plates on vss. Lane A's units fill the upper-left and lower-right quadrants, lane B's the
+  mirror quadrants; in a quadrant each column of two units is one capacitor (p outer, n inner), so the two
+  lanes' units meet only across the array's axes, where the pitch opens from 13 to 18.82 um for a grounded
+  TopMetal1 cross (and a grounded TopMetal2 strip on the vertical axis). Top plates: a TopVia2 each onto
+  its column's TopMetal2 line, which passes over no other capacitor's unit; above the array each lane's
+  buses go straight out to its own side, below it the lanes cross once near the axis (A over on
+  TopMetal2, B under on Metal5 through two 2 x 2 TopVia1 arrays, a grounded TopMetal1 plate between);
+  lane A's two far columns hop through TopMetal1 (two TopVia2) just below the ring, which evens the two
+  lanes' resistance and capacitance to their far units; a TopMetal2 pair on each side (Vp, Vn) joins a
+  lane's buses above and below. Bottom plates: 2 x 3 x 3 Via4 a unit onto a 3 um Metal4 column line, 3 x 3
+  Via4 onto 2 um Metal5 buses, 3 x 3 Via4 onto the lane's bottom-plate bus.
+- Lanes: eight unit cells a column, lane B's the mirror of lane A's about the array's axis. Above the
+  array: Sp1, Sn1, Sn2, Sp2 (the four input switches, p and n alternating so both sides reach the array
+  over the same mean length), Hp, Tp; below it Tn, Hn; then the vbh block and its supply rails. Tp and Tn
+  sit at the array's top and bottom edge, their plate track where the array's top-plate bus ends (2 x 2
+  TopVia1 and 3 x 3 Via4 down to a short Metal4 bus). Eighteen vertical Metal4 buses over each column,
+  from the array outward: topp, topn, vss, bp, bn, vss, inp, inn, vss, vcm, vbh, phi2b, phi2, phi1b, phi1,
+  phi1eb, vdd, phi1e; the plate and input buses are 1.6 um wide, the others 0.8. Each bus runs from its
+  first tap to its last (a port label counts as a tap), 2 x 2 Via3 onto the a and b tracks. bp and bn are
+  doubled on Metal5 from their switches down to the array. The phase buses of the two lanes are mirror
+  images.
+- Rails at the top, from the lanes up: vss, vdd, vcm, vss, inp, inn, vss (inp and inn 2 um wide, a
+  shielded pair, each only as long as its outermost bus); inn's bus reaches as low as inp's, so the two
+  carry the same wire. vbh leaves the vbh block on the axis (Metal4 up, a Metal5 strap out to both lanes
+  below Hn and the array).
+
+## Findings F1-F6 (design review, "Review of the extracted chain, the model and the logic")
+Before: the script of 8614cef; after: the script of 5ff0fbf (the later commits keep its geometry; checked
+by drawing both and comparing every shape). Extraction figures: `make layout`, then
+`python3 layout/lanes_figures.py build/extracted/th_lanes.spice RC`, where RC is Magic's RC extraction of the
+same GDS (`signoff extract` with a private configuration equal to signoff/lanes.toml's cell but
+`parasitics = "rc"`, 12 s; not committed). Resistances are from the switch's fingers (shorted together) to
+each MIM unit's plate, or from the port's label to the switches' fingers.
+
+### F1: the bottom plates and the inputs
+- Couplings, each lane alike (`lanes_figures.py`, C extraction), before and after: C(bp, inp) 24.83 and
+  8.63 fF, C(bp, inn) 9.53 and 0.78, C(bn, inp) 0.41 and 0.60, C(bn, inn) 23.65 and 8.69 fF. What a
+  differential input moves the held difference by, C(bp, inp) + C(bn, inn) - C(bp, inn) - C(bn, inp): 38.6
+  fF before, 15.9 after.
+- Fix: Msw's plate side leaves under the row, its input side above it, and vss buses run between the
+  bottom-plate buses and the input buses; what is left is likely inside the two input switches of each
+  side, where Msw's a and b stripes alternate. Not made alike: that takes some 8 fF more on each plate
+  from the other input.
+- Not run: the chain figure the review asks for (the held difference from phi2 + 0.3 ns to the read at
+  every corner).
+
+### F2: the sampling loop's resistance
+- RC extraction, from the switch's fingers to each MIM unit: top switch 26.4-40.7 ohm before, 8.4-16.3
+  after; bottom switches (both units of a side) 30.9-47.2 ohm before, 9.6-17.3 after; top plus bottom,
+  the worst unit of a lane, 74.4-87.0 ohm before, 30.6-33.5 after.
+- Fix: two Via1 and two Via2 a stripe on Msw, 1 um a and b tracks with 2 x 2 Via3 to the buses, 1.6 um
+  plate buses, 2 x 2 TopVia1 and 3 x 3 Via4 on the top-plate stacks, two 3 x 3 Via4 a unit onto 3 um
+  Metal4 column lines, 3 x 3 Via4 onto 2 um Metal5 plate buses and onto the lane's buses, bp and bn doubled
+  on Metal5. The 5 ohm aim is missed; the rest is not broken down (the Metal5 plate buses out to the far
+  quadrants, about 90 um, and the single TopVia2 a unit are the likely larger parts).
+- Not run: the RC extraction's `lanebw` (the review's record of what C-only leaves out).
+
+### F3: lane B against lane A
+- Mirrored XOR of the array region (`python3 layout/mirror_xor.py`), um2 before and after, whole region:
+  Metal4 6.0 and 27.0, Via4 0.6 and 1.3, Metal5 197.9 and 392.5, TopVia1 0.7 and 2.8, TopMetal1 129.0 and
+  241.4, TopVia2 3.2 and 6.5, TopMetal2 82.4 and 91.7. Above the ring's lower edge (the array and
+  everything above it): 0 before; 1.1 um2 of TopMetal1 fill after, the rest 0.
+- The XOR can't be empty below the array: lane A's units sit in the upper-left and lower-right quadrants,
+  lane B's in the other two, so each lane's far plates cross the axis, and the two lanes cross each other
+  an odd number of times. A crossing on the axis is its own mirror image, so a mirrored layout would join
+  the two lanes there. The bottom plates' Metal5 buses below the array cross for the same reason; their
+  2 um width doubles that part of the XOR.
+- What is matched instead is each lane's resistance and capacitance to its far units. RC extraction,
+  top switch to the far units, before and after: p 32.1 (A) against 40.7 ohm (B), then 16.3 against
+  16.0; n 29.1 against 38.0, then 13.3 against 14.3. Lane B's buses pass under lane A's through two 2 x 2
+  TopVia1 arrays and 1.2 um Metal5; lane A's far columns hop through TopMetal1 (two TopVia2) just below
+  the ring. Top-plate wiring capacitance (C extraction), A against B: p 52.71 and 52.50 fF, n 51.07 and
+  50.72 fF (before 57.24 and 57.26, 57.05 and 56.95).
+- Lane to lane, top plate to top plate (the kick's budget, 0.1 fF): pp 0.030, nn 0.064, pn 0.009, np
+  0.018 fF before; 0.037, 0.080, 0.012, 0.017 after. Lane B's Metal5 crossing widened to 3 um gave nn
+  0.115-0.251 fF in the variants tried (its n line nears lane A's n TopMetal1 bus); it stays 1.2 um wide.
+
+### F4: the top-plate load
+- Top-plate wiring capacitance (C extraction): 57.0-57.3 fF before, 50.7-52.7 after. Of topa_p's: vcm
+  11.3 fF before, 4.0 after (Msw's plate side now leaves under the row, away from vcm); vss 33.7 and
+  31.9 fF.
+- Lane bench at tt (`signoff sim signoff/ullage.toml lane --corner tt --out build/dev/lane_tt`), before and
+  after: ctop_fF 83.73 and 77.94; Cs/(Cs + Ctop) gain 0.8565 and 0.8651.
+- lanebw's held gain (`signoff run signoff/lanes.toml`): 0.865 (tt), 0.874 (ss_cold), 0.874 (ss_hot),
+  0.853 (ff_hot); the run in section "lanebw's cost" read 0.856 at tt and 0.867 at ss_hot.
+- Not done: the quadrants are still joined around the array (Vp, Vn and the crossing below it). Joining
+  them inside it needs the two lanes' joins to cross in the array's horizontal axis, each crossing a
+  shielded bridge (one lane under the other on Metal5 below a grounded TopMetal1 plate), and a wider axis
+  (some 30 um in place of 18.82) to keep the bridges' vias 8 um from the other lane's lines; not
+  drawn. The top switches are where the array's buses end (Tp above it, Tn below it), their plate and
+  vcm sides on opposite sides of the row.
+
+### F5: the phase buses
+- Every bus runs from its first tap to its last; vdd runs between phi1eb and phi1e. C extraction, before
+  and after: phi1eb 114.7 and 88.2 fF in all, 39.5 and 14.4 fF of it to phi1e (lane B alike).
+- Clock rows, `signoff sim signoff/ullage.toml clk --corner ff_hot --out build/dev/clk_ff` and
+  `--corner ss_hot --out build/dev/clk_ss`, before and after (rows met both times; clkgen not re-timed):
+  at ff_hot sample_order 52.7 and 46.7 ps, nonoverlap 55.2 and 53.8 ps (margin 5.2 and 3.8 ps to 50),
+  track_window 1.815 and 1.825 ns; at ss_hot sample_order 103.6 and 92.7 ps, nonoverlap 89.5 and 87.1 ps
+  (margin 10.5 and 12.9 ps to 100), track_window 1.636 and 1.653 ns (margin 36 and 53 ps).
+- The phase window at ff_hot lost 1.4 ps: phi2's bus, now ended at Hn, is lighter and phi2 rises sooner.
+- phi1eb from its port to the top switches' gates (RC extraction): Tp 30.6 ohm and Tn 41.1 before, 39.6
+  and 50.5 after (lane A): the ports are at the top rails, which moved up by two input switches.
+
+### F6: p and n at the ports
+- inp and inn both enter at the top, 2 um rails between vss rails, their buses 1.6 um wide between vss
+  buses; the four input switches sit above the array (Sp1, Sn1, Sn2, Sp2) and inn's bus runs as low as
+  inp's. Port to the switches (RC extraction), before and after: inp 24.42 and 10.29 ohm, inn 33.98 and
+  12.05 ohm; wiring capacitance (C extraction) inp 141.0 and 164.9 fF, inn 157.9 and 166.3 fF, of which
+  30.6 fF is now inp to inn.
+- Kick at ff_hot, `signoff sim signoff/ullage.toml kick --corner ff_hot --out build/dev/kick_ff`: 0.319 mV
+  before, 0.329 mV after (limit 0.4); the inputs carry some 20 fF more wire each, 30.6 fF of it the pair's
+  own coupling.
+
+### The lanes run and the lane bench
+- `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec). lane_bandwidth
+  (lanebw's f3db, lane A / lane B): tt 3.284 / 3.289 GHz, ss_cold 2.923 / 2.927, ss_hot 2.727 / 2.731,
+  ff_hot 3.538 / 3.546; the row is the worst, 2.727 GHz (at least 1). Area 1.241e5 um2 (1.18e5 in section
+  "Lane-to-lane coupling of the top plates").
+- Lane bench at tt, before and after: ron_bottom 17.93 and 17.94 ohm, ron_top 20.11 and 20.11,
+  ron_hold 40.33 and 40.21, tau_track 31.50 and 31.51 ps, hold_settle 0.0022 and 0.0011 mV.
+
+### The planted fault, re-cut
+- tests/faults/lanes_phi1eb_loaded.patch now adds its 40 x 73 um Metal4 plate over a grounded Metal3
+  plate above the top rails, where lane A's phi1eb bus has its port, and extends the bus up to it. On a
+  patched copy (`git apply`, `make layout`): phia1eb 295.1 fF against 88.2 (phib1eb 88.3), some 207 fF
+  more. `signoff sim signoff/ullage.toml skew --corner tt --samples 0 --out build/dev/skewf` there: nominal
+  skew 16.63 ps (lane A's delay 115.7 ps, lane B's 99.0), row lane_skew_nominal (at most 2.36 ps) missed;
+  the same command on the clean tree: 0.045 ps.
+- The first cut of the patch (a plate below the vbh block's rails) read 17.7 / 25.5 / 26.2 / 12.3 ps at
+  tt / ss_cold / ss_hot / ff_hot on a patched copy; unpatched, the model's lanes run read 0.015-0.026 ps.
 
 ## Lane-to-lane coupling of the top plates (fixed)
 - Seen: with the chain on the extracted lanes, `signoff sim signoff/ullage.toml kick --corner tt` gave

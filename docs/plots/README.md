@@ -19,4 +19,5 @@ names its run in its title. The PNGs here were made from the sign-off run of 2bb
   `ti_sfdr.csv` (columns sample, sfdr_before_dBc, sfdr_after_dBc; a first line `# run: NAME`), which the
   model bench will write. Not made yet: the model bench is not built.
 - `th_lanes_layout.png`: the drawn lanes, by `layout/plot_layout.py` from `build/gds/th_lanes.gds`
-  (`make layout`); made at 8b15c5a, whose layout script is that of 2bb3f5f.
+  (`make layout`); made from the layout of 5ff0fbf (the review's findings F1-F6, design note
+  th-lanes-layout).
