@@ -40,6 +40,7 @@ time step longer than its rule allows. The rules, by what the clock does in the 
     check_plot(raw, devices, source="") -> list[Violation]            one plot, no coverage check
     margins(netlist, raws, start=None) -> [(Margin, value, where)]    the MARGINS figures (below)
     devices(netlist) -> list[Device]
+    instances(netlist) -> list[Instance]
     deck_times(netlist) -> (stop_s, period_s or None)
     read_deck(netlist) -> the deck's subcircuits, top-level instances, .global nodes, top-level
                           .params {name: text}, .control lines and .tran lines
@@ -247,6 +248,11 @@ def read_deck(netlist):
 def devices(netlist):
     """The rated kit devices of a netlist, flattened as ngspice names them."""
     return _devices(read_deck(netlist))
+
+
+def instances(netlist):
+    """The instances of the netlist's own subcircuits, flattened as ngspice names them."""
+    return _flatten(read_deck(netlist))[1]
 
 
 def _devices(deck):
