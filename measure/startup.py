@@ -9,7 +9,7 @@ fade with the clock stopped, each ramp run must show the chain biased as in its 
     vbh_err_mV    th_lanes' vbh against the same operating point
     cm_err_mV     the buffer's output common mode against 0.6 V
     cm_settle_us  from ibias's arrival (param tib) to the output common mode's last entry into
-                  0.6 V +/- CM_BAND
+                  0.6 V +/- CM_BAND; nan when it is outside the band at the clock's start
     held_err_dB   the held sample of the DC step (pins 0.6 V +/- vdc from param tin) against
                   -EXPECTED_GAIN x 2 vdc: a lane's first hold that starts after param tsample and
                   ends within the run, read as measure.held reads one
@@ -82,7 +82,7 @@ class Run:
     def line(self):
         held = ", ".join(f"lane {s.lane.upper()} {s.held * 1e3:+.2f} mV against {s.expected * 1e3:+.2f} "
                          f"({s.error_dB:+.2f} dB)" for s in self.samples)
-        settle = f"{self.cm_settle_us:.3f} us" + ("" if self.settled else " (not settled by the clock's start)")
+        settle = f"{self.cm_settle_us:.3f} us" if self.settled else "not by the clock's start"
         return (f"{self.name}: standby {self.standby_uA:.4f} uA, pull-down VGS {self.pulldown_V:.4f} V, "
                 f"ctl {self.ctl_err_mV:+.2f} mV, vbh {self.vbh_err_mV:+.2f} mV, output CM {self.cm_err_mV:+.2f} mV, "
                 f"settled {settle}; held {held}")
@@ -189,7 +189,7 @@ def measure(path, levels, probe, times):
 
 
 def _settle(time, cm, bias, clock):
-    """(time from bias to the common mode's last entry into the band, whether it is in the band at clock)."""
+    """(time from bias to the common mode's last entry into the band, or nan; whether it is in the band at clock)."""
     inside = np.abs(cm - CM_TARGET) <= CM_BAND
     span = np.nonzero((time >= bias) & (time <= clock))[0]
     if not len(span):
@@ -199,7 +199,7 @@ def _settle(time, cm, bias, clock):
         return 0.0, True
     last = int(outside[-1])
     if last == span[-1]:
-        return clock - bias, False
+        return float("nan"), False
     # where the common mode crosses back into the band between the last point outside and the next
     edge = CM_TARGET + np.sign(cm[last] - CM_TARGET) * CM_BAND
     share = (cm[last] - edge) / (cm[last] - cm[last + 1])
@@ -244,7 +244,7 @@ def figures(runs):
              "vbh_err_mV": max(abs(run.vbh_err_mV) for run in runs),
              "cm_err_mV": max(abs(run.cm_err_mV) for run in runs),
              "held_err_dB": max(held),
-             "cm_settle_us": max(run.cm_settle_us for run in runs)}
+             "cm_settle_us": max(run.cm_settle_us for run in runs) if all(run.settled for run in runs) else float("nan")}
     for run in runs:
         found[f"cm_settle_{run.name}_us"] = run.cm_settle_us
     return found

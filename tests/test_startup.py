@@ -1,6 +1,7 @@
 """The start-up check: the planted levels of two ramp runs read back, the worst of each figure taken
 over both orders; a wrong-signed held sample fails its figure; a run that can't be measured exits 1."""
 
+import math
 import shutil
 
 import pytest
@@ -49,6 +50,17 @@ def test_worst_over_both_orders(run):
 def test_wrong_sign_fails_the_held_figure(run):
     case.write(run, "ramp33", swap=-1.0)
     assert startup.figures(measured(run))["held_err_dB"] == pytest.approx(60.0, abs=1e-9)
+
+
+def test_common_mode_not_settled(run):
+    case.write(run, "ramp12", final=0.66)  # still outside the band at the clock's start
+    runs = {one.name: one for one in measured(run)}
+    assert not runs["ramp12"].settled and runs["ramp33"].settled
+    figures = startup.figures(runs.values())
+    assert figures["cm_err_mV"] == pytest.approx(60.0, abs=1e-6)
+    assert math.isnan(figures["cm_settle_us"]) and math.isnan(figures["cm_settle_ramp12_us"])
+    done = run_module("measure.startup", run, "--runs", "op.raw", "ramp33.raw", "ramp12.raw")
+    assert done.returncode == 0 and "cm_settle_us = nan" in done.stdout.split("\n")
 
 
 def test_cli(run):

@@ -45,9 +45,9 @@ def hold(t, first):
     return VDD * np.where(high, 1.0, edge * (phase >= 0))
 
 
-def waveforms(name, t, held_a=-0.148, swap=1.0):
+def waveforms(name, t, held_a=-0.148, swap=1.0, final=None):
     run = RUNS[name]
-    cm = np.interp(t, [0, 20e-9, 25e-9, 45e-9, 50e-9], [0.75, 0.75, 0.40, run["near"], run["cm"]])
+    cm = np.interp(t, [0, 20e-9, 25e-9, 45e-9, 50e-9], [0.75, 0.75, 0.40, run["near"], final or run["cm"]])
     step = np.clip((t - TIN) / 100e-12, 0, 1)
     held = {"a": held_a, "b": run["held_b"] * swap}
     plates = {}

@@ -32,3 +32,9 @@ from -0.74 x 0.2 V (139.8, 148.0, 147.8 and 130.8 mV held at the corner's suppli
 1.78 / 0.94 us after ibias arrives; the slowest, at ss_cold with vdd33 3.465 V and vdd12 1.14 V
 (vdd12 first), settles 0.1 us before the clock starts. The extension cost no CPU time that a run could show: ramp at ss_hot and at
 ff_hot run side by side with the bench before it took 338 against 343 CPU-s and 334 against 324.
+
+A copy of fe_buffer without XMNB (nob never pulled down, so ctl stays at ground) keeps
+`violations_startup` at 0 at tt, which is all the bench counted before; the start-up figures read
+pull-down VGS 1.39 V, output common mode 310 mV from 0.6 V and no settling time. Its ctl (0.03 mV)
+and held sample (1.49 dB) stay inside their limits: the operating point carries the same fault, and
+the differential path still works.
