@@ -7,7 +7,7 @@ PYTHON  ?= python3
 # requirements.txt into the interpreter that runs the benches' post scripts (design review C1)
 DEPS    := build/.deps-installed
 
-.PHONY: sim test deps pytest signoff layout tables plots datasheet clean logic flow
+.PHONY: sim test deps pytest signoff layout rc tables plots datasheet clean logic flow
 
 # The typical chain bench: single-lane SFDR at 30 MHz, tt, printed with all its figures.
 sim: $(DEPS) layout
@@ -38,6 +38,35 @@ layout: $(DEPS)
 	$(PYTHON) layout/th_lanes.py
 	$(SIGNOFF) extract $(LANES) th_lanes -D lanes_netlist=
 	$(PYTHON) layout/merge_fingers.py build/extracted/th_lanes.spice build/extracted/th_lanes_merged.spice
+
+# The drawn lanes' wire resistance, once outside CI, on whatever build/gds/th_lanes.gds `make layout` last
+# drew: Magic's RC extraction through a configuration made here from signoff/lanes.toml (CI runs every one
+# in signoff/), the resistance from each switch to each MIM unit, and the track bench at RC_CORNERS on
+# the C netlist and on the RC one with resistance kept on the sampling loop's nets (layout/loop_resistance.py).
+# RC_JOBS cores (a corner each); report in build/rc/report.txt.
+RC_DIR     := build/rc
+RC_CORNERS ?= tt,ss_hot
+RC_JOBS    ?= 2
+rc: $(DEPS)
+	@test -f build/gds/th_lanes.gds || { echo "rc: no build/gds/th_lanes.gds; run make layout"; exit 1; }
+	@test build/extracted/th_lanes_merged.spice -nt build/gds/th_lanes.gds || { echo "rc: the C netlist is older than the GDS; run make layout"; exit 1; }
+	rm -rf $(RC_DIR) build/dev/track-c build/dev/track-rc
+	mkdir -p $(RC_DIR)
+	{ echo '# made by make rc from signoff/lanes.toml: RC extraction and the track bench'; \
+	  sed -e 's/^parasitics = "c"$$/parasitics = "rc"/' -e '/^ *#/d' $(LANES); \
+	  printf '\n[[bench]]\nname = "track"\ndeck = "benches/track.sp"\npost = "python3 -m measure.track"\nminutes = 40\n'; \
+	} > $(RC_DIR)/lanes-rc.toml
+	@grep -q '^parasitics = "rc"$$' $(RC_DIR)/lanes-rc.toml || { echo "rc: signoff/lanes.toml has no parasitics = \"c\" line to change"; exit 1; }
+	$(SIGNOFF) extract $(RC_DIR)/lanes-rc.toml th_lanes -D lanes_netlist= --to $(RC_DIR) --out $(RC_DIR)/extract
+	$(PYTHON) -m measure.wiring $(RC_DIR)/th_lanes.spice > $(RC_DIR)/wiring.txt
+	$(PYTHON) layout/loop_resistance.py $(RC_DIR)/th_lanes.spice $(RC_DIR)/th_lanes_loop.spice
+	$(SIGNOFF) sim $(RC_DIR)/lanes-rc.toml track --corner $(RC_CORNERS) -j $(RC_JOBS) --out build/dev/track-c \
+	  -D lanes_netlist=build/extracted/th_lanes_merged.spice
+	$(SIGNOFF) sim $(RC_DIR)/lanes-rc.toml track --corner $(RC_CORNERS) -j $(RC_JOBS) --out build/dev/track-rc \
+	  -D lanes_netlist=$(RC_DIR)/th_lanes_loop.spice
+	$(PYTHON) -m measure.lanes_report --wiring $(RC_DIR)/wiring.txt --run c=build/dev/track-c \
+	  --run rc=build/dev/track-rc --corners $(RC_CORNERS) > $(RC_DIR)/report.txt
+	@cat $(RC_DIR)/report.txt
 
 # The correction logic's bench by hand: rtl/ti_correct.sv under Icarus and Verilator against its twin
 # model/correct.py, every case in tests/cases/ti_correct/ (benches/ti_correct.py); run folder build/dev/logic.
