@@ -76,5 +76,6 @@ Rsn sn inn {rsrc}
 .control
 * 8 ps step ceiling (design note lanes-wiring-resistance)
 tran 1p 80.5n 0 8p
+rusage trantime
 write track.raw v(x) v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
 .endc

@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-FIGURES = ["tau_a_ps", "tau_b_ps", "tau_difference_ps", "edge_a_ps", "edge_b_ps", "gain_a", "gain_b", "steps_a", "steps_b"]
+FIGURES = ["tau_a_ps", "tau_b_ps", "tau_difference_ps", "edge_a_ps", "edge_b_ps", "gain_a", "gain_b", "steps_a", "steps_b", "run_minutes"]
 
 
 class ReportError(Exception):
@@ -23,30 +23,24 @@ def figures(path):
     return {name: float(found[name]) for name in FIGURES}
 
 
-def seconds(folder):
-    """The corner's run time: from its deck's writing to its raw file's."""
-    deck, raw = folder / "run.sp", folder / "track.raw"
-    if not raw.is_file():
-        raise ReportError(f"{raw} is missing")
-    return raw.stat().st_mtime - deck.stat().st_mtime
-
-
-def commit():
-    done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    if done.returncode:
+def commit(*paths):
+    """The last commit of the clone, or of the paths, and whether they have changed since."""
+    done = subprocess.run(["git", "log", "-1", "--format=%h", "--", *paths], capture_output=True, text=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *paths], capture_output=True, text=True)
+    if done.returncode or not done.stdout.strip():
         return "unknown"
     return done.stdout.strip() + (" with changes" if dirty.stdout.strip() else "")
 
 
 def report(wiring, runs, corners, gds):
-    lines = [f"th_lanes wiring resistance and tracking time constant: {gds}, commit {commit()}", ""]
+    lines = [f"th_lanes wiring resistance and tracking time constant: {gds}, drawn by layout/th_lanes.py of "
+             f"{commit('layout/th_lanes.py')}; clone at {commit()}", ""]
     lines += ["wire resistance, switch terminal to each MIM unit (measure.wiring on the RC extraction, ohm):"]
     text = wiring.read_text() if wiring.is_file() else ""
     if "top_max_ohm" not in text:
         raise ReportError(f"{wiring} holds no resistance table")
     lines += ["  " + line for line in text.strip().splitlines()]
-    lines += ["", "tau from held samples of input steps (benches/track.sp; minutes: the corner's ngspice run):",
+    lines += ["", "tau from held samples of input steps (benches/track.sp; minutes: ngspice's transient, one core):",
               f"{'netlist':>8} {'corner':>7} {'tau_a_ps':>9} {'tau_b_ps':>9} {'a-b_ps':>8} {'edge_a':>7} {'edge_b':>7} "
               f"{'gain_a':>7} {'gain_b':>7} {'fitted':>6} {'minutes':>7}"]
     table = {}
@@ -58,7 +52,7 @@ def report(wiring, runs, corners, gds):
             lines.append(f"{label:>8} {corner:>7} {found['tau_a_ps']:9.2f} {found['tau_b_ps']:9.2f} "
                          f"{found['tau_difference_ps']:+8.3f} {found['edge_a_ps']:7.1f} {found['edge_b_ps']:7.1f} "
                          f"{found['gain_a']:7.4f} {found['gain_b']:7.4f} {int(found['steps_a']):>3}/{int(found['steps_b']):<2} "
-                         f"{seconds(where) / 60:7.1f}")
+                         f"{found['run_minutes']:7.1f}")
     if len(runs) == 2:
         (first, _), (second, _) = runs
         lines += ["", f"{second} against {first}:"]

@@ -1,6 +1,7 @@
 """Tracking time constant of each lane from held samples of input steps (benches/track.sp)."""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -95,6 +96,15 @@ def lane_figures(raw, rows, settled, tread, lane, swing, vdd):
             f"drift_{lane}_uV": drift, f"steps_{lane}": used}
 
 
+def minutes(folder):
+    """ngspice's transient time (rusage trantime in the deck), from its log."""
+    log = Path(folder) / "run.log"
+    found = re.findall(r"^Transient analysis time = (\S+)", log.read_text(), re.M) if log.is_file() else []
+    if not found:
+        raise HeldError(f"{log} gives no transient analysis time: the deck's rusage trantime is missing")
+    return float(found[-1]) / 60
+
+
 def track(folder):
     numbers = params(folder)
     swing, rise, vdd = need(numbers, "swing", "rise", "vdd")
@@ -109,6 +119,7 @@ def track(folder):
         figures |= lane_figures(raw, rows, settled, tread, lane, swing, vdd)
     figures["tau_ps"] = max(figures["tau_a_ps"], figures["tau_b_ps"])
     figures["tau_difference_ps"] = figures["tau_a_ps"] - figures["tau_b_ps"]
+    figures["run_minutes"] = minutes(folder)
     return figures
 
 

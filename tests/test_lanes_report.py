@@ -15,6 +15,7 @@ drift_b_uV = 0.2
 steps_b = 6
 tau_ps = {b}
 tau_difference_ps = {d}
+run_minutes = 2.5
 """
 
 
@@ -22,8 +23,6 @@ def run(folder, corners, a=45.0, b=45.5, skip=None):
     for corner in corners:
         where = folder / "spec" / "track" / corner
         where.mkdir(parents=True)
-        (where / "run.sp").write_text("* deck\n")
-        (where / "track.raw").write_text("raw\n")
         text = POST.format(a=a, b=b, d=a - b)
         if skip:
             text = "\n".join(line for line in text.splitlines() if not line.startswith(skip))

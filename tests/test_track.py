@@ -42,6 +42,7 @@ def numbers():
 def deck(folder, stop):
     (folder / "run.sp").write_text("* synthetic track run\n" + "\n".join(bench_params()) +
                                    f"\n.param vdd={VDD}\n.control\ntran 1p {stop}\n.endc\n")
+    (folder / "run.log").write_text("No. of Data Rows : 1000\nTransient analysis time = 150\n")
 
 
 def run(folder, tau_a=30e-12, tau_b=31e-12, drift=0.0, gain_b=GAIN, cut=0.0, shift_input=0.0, b_switches=True):
@@ -81,6 +82,7 @@ def test_one_pole_lanes_give_their_tau(tmp_path):
     assert figures["tau_difference_ps"] == pytest.approx(-1.0, abs=0.05)
     assert figures["edge_a_ps"] == pytest.approx(110.0, abs=1.0)
     assert figures["gain_a"] == pytest.approx(GAIN, rel=1e-3)
+    assert figures["run_minutes"] == pytest.approx(2.5)
 
 
 def test_a_slow_lane_is_fitted_in_its_own_window(tmp_path):
@@ -141,4 +143,11 @@ def test_a_missing_step_param_fails(tmp_path):
     text = (tmp_path / "run.sp").read_text()
     (tmp_path / "run.sp").write_text(re.sub(r"step7=\S+", "", text))
     with pytest.raises(HeldError, match="step7"):
+        track.track(tmp_path)
+
+
+def test_a_run_without_its_time_fails(tmp_path):
+    run(tmp_path)
+    (tmp_path / "run.log").write_text("No. of Data Rows : 1000\n")
+    with pytest.raises(HeldError, match="rusage"):
         track.track(tmp_path)
