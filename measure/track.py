@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.held import HeldError, need, params
+from measure.held import LANE_GAIN, HeldError, need, params
 from measure.raw import RawError, load
 from measure.ratings import RatingsError, deck_times
 
@@ -17,7 +17,6 @@ SHARE_HIGH = 0.35
 SHARE_LOW = 0.003
 MARGIN = 0.1e-9     # between a read and the next step
 LEVEL = 0.02        # of the swing: the input checked against the schedule
-LANE_GAIN = 0.86    # held over input difference, Cs/(Cs + Ctop) (measure.held)
 GAIN_TOLERANCE = 0.1
 
 

@@ -86,6 +86,7 @@ outputs (design note ti-correct-timing).
     make test     # the test command: the measurement code's tests (pytest), then the sign-off runs
     make sim      # the typical chain bench: single-lane SFDR at 30 MHz, tt, with all its figures
     make layout   # th_lanes drawn (build/gds/th_lanes.gds) and extracted (build/extracted/th_lanes_merged.spice)
+    make rc       # after make layout, outside CI: the lanes' wire resistance and tracking tau, RC against C (build/rc/report.txt)
     make datasheet RUN=build/signoff/ullage COMMIT=... DATE=...   # the datasheet's table and plots from a sign-off run
     make logic    # the correction logic's bench by hand (Icarus and Verilator against model/correct.py)
     make flow     # ti_correct through OpenROAD-flow-scripts on SG13G2, outputs in build/flow
