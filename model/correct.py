@@ -34,7 +34,7 @@ the first APPLY_DELAY samples of block 1) the reset words pass every code unchan
 import numpy as np
 
 # 0.8 V peak-to-peak differential at the pins (the specification's full scale) times the chain's held
-# gain of 0.74 (buffer about 0.86 x the lanes' Cs/(Cs + Ctop) about 0.86: measure.held.EXPECTED_GAIN):
+# gain of 0.74 (buffer about 0.86 x the lanes' Cs/(Cs + Ctop) about 0.86):
 # the SAR sees 0.592 V peak-to-peak differential at full scale.
 FULL_SCALE_VPP = 0.8 * 0.74
 

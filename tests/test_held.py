@@ -217,3 +217,31 @@ def test_a_hold_switch_that_never_closes_fails(tmp_path):
     chain(tmp_path, gates=(0.2e-9, 3e-9))
     with pytest.raises(held.HeldError, match="hold"):
         held.sfdr(tmp_path)
+
+
+@pytest.mark.parametrize("gain", [0.634, 0.755])
+def test_sfdr_anchor_takes_the_corners_gains(tmp_path, gain):
+    deck(tmp_path)
+    chain(tmp_path, gain_a=gain, gain_b=gain)
+    assert held.sfdr(tmp_path)["gain_a"] == pytest.approx(gain, rel=0.01)
+
+
+@pytest.mark.parametrize("offset_db", [-2.1, 2.1])
+def test_sfdr_anchor_is_two_db_either_side(tmp_path, offset_db):
+    gain = held.EXPECTED_GAIN * 10 ** (offset_db / 20)
+    deck(tmp_path)
+    chain(tmp_path, gain_a=gain, gain_b=gain)
+    with pytest.raises(held.HeldError, match="anchor"):
+        held.sfdr(tmp_path)
+
+
+@pytest.mark.parametrize("gain, passes", [(0.680, True), (0.755, True),
+                                          (0.715 * 10 ** (-1.1 / 20), False), (0.715 * 10 ** (1.1 / 20), False)])
+def test_bw_anchor_takes_the_corners_low_tone_gains(tmp_path, gain, passes):
+    bw_deck(tmp_path)
+    bw_chain(tmp_path, gain=gain, f3db=2.0e9)
+    if passes:
+        assert held.bandwidth(tmp_path)["gain_a"] == pytest.approx(gain, rel=0.01)
+    else:
+        with pytest.raises(held.HeldError, match="anchor"):
+            held.bandwidth(tmp_path)

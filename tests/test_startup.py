@@ -37,7 +37,7 @@ def test_each_run_read_back(run):
         assert got.settled and got.cm_settle_us == pytest.approx(case.SETTLE_US[got.name], abs=1e-6)
         assert [(s.lane, round(s.time * 1e12)) for s in got.samples] == [("b", 67895)]
         assert got.samples[0].held == pytest.approx(planted["held_b"], abs=1e-9)
-        assert got.samples[0].expected == pytest.approx(-0.148, abs=1e-9)
+        assert got.samples[0].expected == pytest.approx(-0.138, abs=1e-9)
 
 
 def test_worst_over_both_orders(run):
@@ -68,7 +68,7 @@ def test_cli(run):
     assert done.returncode == 0, done.stderr
     lines = done.stdout.strip().split("\n")
     assert lines[:3] == ["standby_uA = 0.8", "pulldown_V = 0.05", "ctl_err_mV = 20"]
-    assert "held_err_dB = 0.677165" in lines and "cm_settle_ramp12_us = 0.0280435" in lines
+    assert "held_err_dB = 0.724243" in lines and "cm_settle_ramp12_us = 0.0280435" in lines
     assert any(line.startswith("  ramp12: standby 0.8000 uA") for line in lines)
 
 

@@ -17,17 +17,17 @@ TCKON, TIN, STOP, VDD = 60e-9, 64e-9, 69.5e-9, 1.2
 OPERATING_POINT = {"ctl": 0.700, "vbh": 0.650}
 RUNS = {
     "ramp33": {"standby": 0.5e-6, "nob": 0.03, "ctl": 0.712, "vbh": 0.655, "cm": 0.610, "near": 0.58,
-               "held_b": -0.140},
+               "held_b": -0.130},
     "ramp12": {"standby": -0.8e-6, "nob": 0.05, "ctl": 0.680, "vbh": 0.652, "cm": 0.585, "near": 0.70,
-               "held_b": -0.160},
+               "held_b": -0.150},
 }
 # the common mode's last entry into the band: ramp33 from below (0.57 V) at 25 + 20 x 0.17 / 0.18 ns,
 # ramp12 from above (0.63 V, on its way from 0.70 to 0.585 V) at 45 + 5 x 0.07 / 0.115 ns
 SETTLE_US = {"ramp33": (25e-9 + 20e-9 * 0.17 / 0.18 - 20e-9) * 1e6, "ramp12": (45e-9 + 5e-9 * 0.07 / 0.115 - 20e-9) * 1e6}
 # the figures that RUNS give: the worst over both runs (each checked by hand)
 EXPECTED = {"standby_uA": 0.8, "pulldown_V": 0.05, "ctl_err_mV": 20.0, "vbh_err_mV": 5.0, "cm_err_mV": 15.0,
-            # lane B against -0.74 x 0.2 V: 20 log10(0.160 / 0.148) and 20 log10(0.140 / 0.148)
-            "held_err_dB": 20 * np.log10(0.160 / 0.148),
+            # lane B against -0.69 x 0.2 V: 20 log10(0.150 / 0.138) and 20 log10(0.130 / 0.138)
+            "held_err_dB": 20 * np.log10(0.150 / 0.138),
             "cm_settle_us": SETTLE_US["ramp12"]}
 
 
@@ -45,7 +45,7 @@ def hold(t, first):
     return VDD * np.where(high, 1.0, edge * (phase >= 0))
 
 
-def waveforms(name, t, held_a=-0.148, swap=1.0, final=None):
+def waveforms(name, t, held_a=-0.138, swap=1.0, final=None):
     run = RUNS[name]
     cm = np.interp(t, [0, 20e-9, 25e-9, 45e-9, 50e-9], [0.75, 0.75, 0.40, run["near"], final or run["cm"]])
     step = np.clip((t - TIN) / 100e-12, 0, 1)
