@@ -79,11 +79,19 @@ def topvia1(cell, x, y, n=1):
     rect(cell, "TM1", x - e, y - e, x + e, y + e)
 
 
-def topvia2(cell, x, y):
-    """TopMetal1 pad, TopVia2, TopMetal2 pad."""
-    rect(cell, "TV2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-    rect(cell, "TM1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-    rect(cell, "TM2", x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+def topvia2(cell, x, y, nx=1, ny=1):
+    """TopMetal1 pad, nx x ny TopVia2 (TV2.a 0.9, TV2.b 1.06, TV2.c and .d 0.5), TopMetal2 pad; returns the pads'
+    half sizes."""
+    sx, sy = 0.9 + (nx - 1) * 1.96, 0.9 + (ny - 1) * 1.96
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = x - sx / 2 + 0.45 + i * 1.96, y - sy / 2 + 0.45 + j * 1.96
+            rect(cell, "TV2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
+    e1 = (max(1.0, sx / 2 + 0.5), max(1.0, sy / 2 + 0.5))
+    e2 = (max(1.05, sx / 2 + 0.5), max(1.05, sy / 2 + 0.5))
+    rect(cell, "TM1", x - e1[0], y - e1[1], x + e1[0], y + e1[1])
+    rect(cell, "TM2", x - e2[0], y - e2[1], x + e2[0], y + e2[1])
+    return e1, e2
 
 
 # kit PCells, one at a time
@@ -429,7 +437,7 @@ def vbh_block():
 
 
 # top: lanes, array, vbh, rails
-XL = 57.0           # a lane's inner edge from the array's axis (Vn, 53.1 um out, stays clear of the lane's tracks)
+XL = 57.0           # a lane's inner edge from the array's axis
 # lane Metal4 buses from the array outward (net, width): vss between the plates' and the inputs' buses, and
 # between the inputs and the rest; vdd between phi1eb and phi1e, which move opposite ways at the sampling edge
 BUSES = [("topp", 1.6), ("topn", 1.6), ("vss", 0.8), ("bp", 1.6), ("bn", 1.6), ("vss", 0.8), ("inp", 1.6),
@@ -461,20 +469,30 @@ def port_reach():
 
 
 # sampling-capacitor array
-P = 13.0          # unit pitch (um), but for PC across the array's two axes
-PC = 18.82        # the pitch across the axes: a grounded TopMetal1 shield 1.66 wide in the middle, 4.17 um from the
-                  # top plates on either side, about as far as the outer units are from the dummies' plates (4.18)
+P = 13.0          # unit pitch (um), but across the array's two axes
+PC = 28.0         # the pitch across the vertical axis: a grounded TopMetal1 shield 1.66 wide in the middle
 UNIT = "9.07u"    # 4 units of 9.07 um square = 0.4994 pF (cap_carea 1.5 fF/um2, 40 aF/um): one 0.5 pF capacitor
 PLATE = 4.41      # half the PCell's TopMetal1 top plate (0.125 inside the MIM)
+EDGE = 14.0       # half the band on the horizontal axis, from its centre to the inner rows' top plates
+PB = 2 * (EDGE + PLATE)     # the pitch across the horizontal axis
 # 4 x 4 core, rows from the top: lane A in the upper-left and lower-right quadrants, lane B (its mirror about the
 # vertical axis) in the other two; in each quadrant a column of two units is one capacitor, p in the outer columns,
 # n in the inner ones. Every capacitor's four units have their centroid at the array's centre, every unit has vss
-# (dummy or shield) on as many sides, and lane A's units face lane B's only across the array's two axes, where
-# the grounded shields run.
+# (dummy or shield) on as many sides, and lane A's units face lane B's only across the array's two axes.
 CORE = [["Ap", "An", "Bn", "Bp"],
         ["Ap", "An", "Bn", "Bp"],
         ["Bp", "Bn", "An", "Ap"],
         ["Bp", "Bn", "An", "Ap"]]
+# the band on the horizontal axis (y from its centre; lane A's x, lane B's mirrored): each lane's TopMetal2 lines
+# run out to its top switches over its upper quadrant; beside the vertical axis they drop to Metal5 and go on under
+# the grounded TopMetal1 to the lower quadrant. Lane A's Metal5 lines lie above lane B's, a grounded Metal5 line
+# between them, so every crossing of the two lanes has TopMetal1 on vss between them.
+BAND = {"n": EDGE - 2.0, "p": EDGE - 7.0}           # TopMetal2 lines, 3 um wide
+M5_A = {"p": EDGE - 14.0, "n": EDGE - 16.5}         # Metal5 lines, 2 um wide
+M5_B = {"p": EDGE - 21.0, "n": EDGE - 23.5}
+M5_VSS = EDGE - 18.75
+DROP = {"n": 4.1, "p": 8.2}       # |x| of the drops, 2 um clear of a 2.1 um TopMetal2 shield on the axis
+TAB = 3.3                         # the lower units' tabs, out from their column's centre
 
 
 def vss_fill(cell, layer, region, signal, space, width):
@@ -494,43 +512,30 @@ def array(top):
     """16 units and 20 dummies (6 x 6, centred on the origin), their lines and buses out to both lanes.
 
     Each quadrant column (one capacitor) has a TopMetal2 line over its top plates and a Metal4 line under its
-    bottom plates, running out of the array: up from the upper quadrants, down from the lower ones. Below the
-    array the lanes' buses cross once: lane A's on TopMetal2, lane B's under them on Metal5 with a grounded
-    TopMetal1 plate between; lane A's far columns hop through TopMetal1 so both lanes pass the same number of
-    vias. TopMetal2 lines beside the array (Vp, Vn) join each lane's buses above and below it. Returns the
-    levels where the lanes meet the array (top plates at Tp and Tn, bottom-plate buses) and the ring's edge."""
+    bottom plates. The bottom plates' lines run out of the array (up from the upper quadrants, down from the lower
+    ones) to Metal5 buses and the lanes' bp / bn buses. The top plates join in the band on the horizontal axis
+    (BAND, M5_A, M5_B) and leave it sideways, lane A's to the left and lane B's to the right, where the top
+    switches sit. Returns the levels where the lanes meet the array (top plates at Tp and Tn, bottom-plate buses)
+    and the ring's edge."""
     cap = pcell("cmim", w=UNIT, l=UNIT)
     half = 9.07 / 2
-    a = PC / 2
-    xs = [-(a + 2 * P), -(a + P), -a, a, a + P, a + 2 * P]
-    ys = [-x for x in xs]
-    c = a + 2 * P                        # the ring's centre line
-    ring = c + half + 0.6                # outer edge of the ring's Metal5
-    R, xin = ring, a                     # xin: the inner columns' lines
-    # levels (y): the top-plate buses above the array; below it, before (B1) and after (B2) the crossing, and
-    # lane B's Metal5 under it (Mid); the bottom-plate Metal5 buses above (both lanes) and below (lane B's
-    # nearer). A lane's p and n buses are 7 um apart above and below, so its Vp and Vn are of one length.
-    yT = {"p": R + 7.0, "n": R + 14.0}
-    yB1 = {"p": -(R + 15.0), "n": -(R + 19.0)}
-    yMid = {"p": -(R + 23.64), "n": -(R + 26.14)}
-    yB2 = {"n": -(R + 32.0), "p": -(R + 39.0)}
-    yTn = -(R + 11.5)                               # where Tn meets its top plate (Tp: at yT["p"])
+    ax, ay = PC / 2, PB / 2
+    xs = [-(ax + 2 * P), -(ax + P), -ax, ax, ax + P, ax + 2 * P]
+    ys = [ay + 2 * P, ay + P, ay, -ay, -(ay + P), -(ay + 2 * P)]
+    cx, cy = ax + 2 * P, ay + 2 * P      # the ring's centre lines
+    R = cy + half + 0.6                  # upper edge of the ring's Metal5
     botT = {"p": R + 1.75, "n": R + 4.0}            # bottom-plate Metal5 buses, 2 um wide
     botB = {"B": {"p": -(R + 1.75), "n": -(R + 4.0)}, "A": {"n": -(R + 6.25), "p": -(R + 8.5)}}
-    xV = {"p": R + 2.5, "n": R + 12.6}              # |x| of the lane's Vp, Vn (TopMetal2), 8 um apart
-    dropA = xin - 4.9                               # lane A's p drop, left of its n line (at xin, on down itself)
-    sB = {"p": -2.5, "n": -5.0}                     # lane B's TopVia1 down to Metal5, left of the crossing
-    xB = {"p": xin + 11.0, "n": xin + 7.0}          # and back up to TopMetal1, right of it
     sig1, sig2 = [], []                             # signal TopMetal1 / TopMetal2, which the fill keeps clear of
 
     def tm(layer, x0, y0, x1, y1):
         rect(top, layer, x0, y0, x1, y1)
         (sig1 if layer == "TM1" else sig2).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def tv2(x, y):
-        topvia2(top, x, y)
-        sig1.append((x - 1.0, y - 1.0, x + 1.0, y + 1.0))
-        sig2.append((x - 1.05, y - 1.05, x + 1.05, y + 1.05))
+    def tv2(x, y, nx=1, ny=1):
+        e1, e2 = topvia2(top, x, y, nx, ny)
+        sig1.append((x - e1[0], y - e1[1], x + e1[0], y + e1[1]))
+        sig2.append((x - e2[0], y - e2[1], x + e2[0], y + e2[1]))
 
     def tv1(x, y, n=2):
         topvia1(top, x, y, n=n)
@@ -546,7 +551,7 @@ def array(top):
                 continue
             net = CORE[j - 1][i - 1]
             sig1.append((x - PLATE, y - PLATE, x + PLATE, y + PLATE))
-            tv2(x, y)
+            tv2(x, y, 2, 2)
             for dy in (-1.5, 1.5):
                 via(top, "M4", x, y + dy, n=3)
             cols.setdefault((net[0], net[1]), {}).setdefault("up" if j <= 2 else "down", (x, []))[1].append(y)
@@ -573,104 +578,86 @@ def array(top):
             xe = (-1 if lane == "A" else 1) * (XL + BUS_X["b" + pol])
             rect(top, "M5", min(x, xe) - 1.0, ybb - 1.0, max(x, xe) + 1.0, ybb + 1.0)
             via(top, "M4", xe, ybb, n=3)
-    # top plates: a TopMetal2 line up each column to its bus above / before the crossing (lane A's n on past it)
+    # top plates: a TopMetal2 line over each column's two units
     for (lane, pol), ends in cols.items():
         for end, (x, yu) in ends.items():
-            if end == "up":
-                yb = yT[pol]
-            else:
-                yb = yB2[pol] if (lane, pol) == ("A", "n") else yB1[pol]
-            if (lane, end) == ("A", "down"):
-                # TopMetal1 hop: two TopVia2 against lane B's two TopVia1 at the crossing, so both lanes
-                # reach their far units through the same resistance and capacitance
-                hop = (-(R + 2.5), -(R + 6.8))
-                tm("TM2", x - 1.05, hop[0] - 1.05, x + 1.05, max(yu) + 1.05)
-                tm("TM1", x - 1.0, hop[1] - 1.0, x + 1.0, hop[0] + 1.0)
-                tv2(x, hop[0])
-                tv2(x, hop[1])
-                tm("TM2", x - 1.05, yb - 1.05, x + 1.05, hop[1] + 1.05)
-            else:
-                tm("TM2", x - 1.05, min(yu + [yb]) - 1.05, x + 1.05, max(yu + [yb]) + 1.05)
-            tv2(x, yb)
+            tm("TM2", x - 1.93, min(yu) - 1.93, x + 1.93, max(yu) + 1.93)
+    levels = {}
     for lane, d in (("A", -1), ("B", 1)):
-        xp = d * (XL + BUS_X["topp"])             # the lane's topp / topn Metal4 bus
-        xn = d * (XL + BUS_X["topn"])
-        for pol in "pn":
-            xu = cols[(lane, pol)]["up"][0]
-            xo = xp if pol == "p" else d * xV["n"]      # above: to Vp and on to topp; to Vn
-            tm("TM1", min(xu, xo) - 1.0, yT[pol] - 1.0, max(xu, xo) + 1.0, yT[pol] + 1.0)
-            xi = {("A", "p"): dropA, ("A", "n"): xin, ("B", "p"): xB["p"], ("B", "n"): xB["n"]}[(lane, pol)]
-            xo = d * xV[pol]                            # after the crossing: to Vp, Vn
-            tm("TM1", min(xi, xo) - 1.0, yB2[pol] - 1.0, max(xi, xo) + 1.0, yB2[pol] + 1.0)
-            xv = d * xV[pol]
-            tm("TM2", xv - 1.05, yB2[pol] - 1.05, xv + 1.05, yT[pol] + 1.05)
-            tv2(xv, yT[pol])
-            tv2(xv, yB2[pol])
-        # Vn out to the lane's topn bus where Tn hangs, just below the bottom-plate buses
-        tm("TM1", min(xn, d * xV["n"]) - 1.0, yTn - 1.0, max(xn, d * xV["n"]) + 1.0, yTn + 1.0)
-        tv2(d * xV["n"], yTn)
-        for x, y in ((xp, yT["p"]), (xn, yTn)):
-            topvia1(top, x, y, n=2)
-            via(top, "M4", x, y, n=3)
-    # below the array, before the crossing: lane A's p bus to its drop; lane B's buses to their TopVia1
-    xa = cols[("A", "p")]["down"][0]
-    tm("TM1", dropA - 1.0, yB1["p"] - 1.0, xa + 1.0, yB1["p"] + 1.0)
-    tv2(dropA, yB1["p"])
-    tm("TM2", dropA - 1.05, yB2["p"] - 1.05, dropA + 1.05, yB1["p"] + 1.05)
-    tv2(dropA, yB2["p"])
-    for pol in "pn":
-        xb = cols[("B", pol)]["down"][0]
-        tm("TM1", min(xb, sB[pol]) - 1.0, yB1[pol] - 1.0, max(xb, sB[pol]) + 1.05, yB1[pol] + 1.05)
-        # the crossing: Metal5 down at sB, across under lane A's drops at yMid, up at xB
-        tv1(sB[pol], yB1[pol])
-        tv1(xB[pol], yB2[pol])
-        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, sB[pol] + 0.6, yB1[pol])
-        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, xB[pol] + 0.6, yMid[pol] + 0.6)
-        rect(top, "M5", xB[pol] - 0.6, yB2[pol], xB[pol] + 0.6, yMid[pol] + 0.6)
+        m5 = M5_A if lane == "A" else M5_B
+        for pol in "np":
+            xu = cols[(lane, pol)]["up"][0]             # upper quadrant column (x of the lane's side)
+            xl = cols[(lane, pol)]["down"][0]           # lower quadrant column (the other side)
+            yb, ym, xd = BAND[pol], m5[pol], d * DROP[pol]
+            xb = d * (XL + BUS_X["top" + pol])          # the lane's topp / topn bus
+            # upper quadrant: a TopMetal1 tab down from the inner unit, TopVia2 onto the band's line
+            tm("TM1", xu - 1.93, yb - 0.95, xu + 1.93, ay)
+            tv2(xu, yb, 2, 1)
+            # the band's line, out to the lane (TopVia2, TopMetal1, TopVia1, Via4 onto the bus) and in to the drop
+            xt = xb - d * 3.5
+            tm("TM2", min(xt, xd) - 1.05, yb - 1.5, max(xt, xd) + 1.05, yb + 1.5)
+            tv2(xt, yb, 2, 1)
+            tm("TM1", min(xt, xb) - 1.05, yb - 1.05, max(xt, xb) + 1.05, yb + 1.05)
+            tv1(xb, yb)
+            via(top, "M4", xb, yb, n=3)
+            label(top, "TM1", f"top{lane.lower()}_{pol}", (xt + xb) / 2, yb)
+            # the drop: TopMetal2 down to a TopVia2 pair and TopVia1 onto Metal5; lane B's pair below its TopVia1,
+            # so its island ends below lane A's Metal5 lines and the grounded TopMetal1 covers them
+            yv = ym + (0.93 if lane == "A" else -0.93)
+            tm("TM2", xd - 1.05, min(yv, ym), xd + 1.05, yb)
+            tv2(xd, yv, 1, 2)
+            tm("TM1", xd - 1.05, min(yv - 1.93, ym - 1.05), xd + 1.05, max(yv + 1.93, ym + 1.05))
+            tv1(xd, ym)
+            # Metal5 under the band to the lower quadrant's tab, TopVia1 up, a TopMetal1 tab up to its inner unit
+            xo = xl - d * TAB
+            rect(top, "M5", min(xd, xo) - 1.0, ym - 1.0, max(xd, xo) + 1.0, ym + 1.0)
+            tv1(xo, ym)
+            tm("TM1", xo - 1.05, -ay, xo + 1.05, ym + 1.05)
+            levels[lane + pol] = yb
+    # grounded Metal5 line between the two lanes' Metal5 lines, tied up to the grounded TopMetal1
+    w = DROP["p"] + 3.0
+    rect(top, "M5", -w, M5_VSS - 0.5, w, M5_VSS + 0.5)
+    topvia1(top, 0.0, M5_VSS)
     # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
-    g = a - PLATE - 1.64                                                       # 1.64 clear of the ring's plates
-    reg1 = [(-0.83, -c, 0.83, c), (-c, -0.83, c, 0.83),                      # the core's two axes
-            (-g, c, g, yT["n"] + 1.5),                                         # between the lanes' buses above
-            (-g, yMid["n"] - 2.0, g, -c),                                      # between the lanes' buses below
-            (dropA - 3.05, yMid["n"] - 2.0, xB["n"] - 1.05, yMid["p"] + 2.0),      # over the crossing
-            (xin + 1.0, yB2["n"] - 1.0, xB["n"] - 1.05, yMid["n"] - 2.0)]      # between the n buses after it
-    for x in (-(xin + P), -xin, xin, xin + P):                                 # over the bottom-plate buses
-        reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -c))                       # where the lines below cross them
-    reg2 = [(-1.5, yB1["n"] - 1.0, 1.5, yT["n"] + 1.0)]
-    vss_fill(top, "TM1", reg1, sig1, 1.64, 1.64)
+    reg1 = [(-0.83, -cy, 0.83, cy),                                   # the vertical axis
+            (-(cx + 3.0), -(EDGE - 2.5), cx + 3.0, EDGE - 2.5)]         # the band
+    for x in (-(ax + P), -ax, ax, ax + P):                            # under the grounded Metal5 line's ties
+        reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -cy))
+    vss_fill(top, "TM1", reg1, sig1, 2.0, 1.64)
     # grounded Metal5 line below the bottom-plate buses: lane A's outer bus sees vss as lane B's sees the ring
     rect(top, "M5", -(R + 0.5), -(R + 10.7), R + 0.5, -(R + 9.9))
-    for x in (-(xin + P), -xin, xin, xin + P):
+    for x in (-(ax + P), -ax, ax, ax + P):
         topvia1(top, x, -(R + 10.3))
-    vss_fill(top, "TM2", reg2, sig2, 2.0, 2.0)
-    for y in (R + 10.0, -(R + 5.0)):
+    vss_fill(top, "TM2", [(-1.5, -(cy + 6.0), 1.5, cy + 6.0)], sig2, 2.0, 2.0)
+    for y in (-(EDGE - 4.0), 0.0, EDGE - 4.0):
         rect(top, "TV2", -0.45, y - 0.45, 0.45, y + 0.45)
-    return {"top_Ap": yT["p"], "top_Bp": yT["p"], "top_An": yTn, "top_Bn": yTn,
-            "bot_bp_top": botT["p"], "bot_bn_top": botT["n"], "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]),
-            "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]), "lowest": yB2["p"] - 1.1}, ring
+    return {"top_Ap": levels["Ap"], "top_An": levels["An"], "bot_bp_top": botT["p"], "bot_bn_top": botT["n"],
+            "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]), "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]),
+            "lowest": -(R + 11.5)}, R
 
 
 def th_lanes():
     bs, bo, vb = bootstrap_sw(), boost_sw(), vbh_block()
     top = gdstk.Cell("th_lanes")
     bus, ring = array(top)
-    # lane column: input switches at the top, Tp and Tn at the array's edges
+    # lane column: Tn and Tp beside the array, their plate tracks on the band's lines (Tp mirrored, its plate track on
+    # top); Hp above the bottom plates' buses, the input switches above it; Hn below Tp
     gap = 4.2
     bo_h = bo.cell.bounding_box()[1][1]
     bs_h = bs.cell.bounding_box()[1][1]
-    y_tp = bus["top_Ap"] - bo.tracks["b"]
     y_tn = bus["top_An"] - bo.tracks["b"]
-    units = [("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"})]
-    y = y_tp + bo_h + gap
-    units.append(("Hp", bo, y, {"a": "vbh", "b": "bp", "ck": "phi2", "ckb": "phi2b"}))
+    y_tp = bus["top_Ap"] + bo.tracks["b"]
+    units = [("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}, 1)]
+    y = max(y_tn + bo_h + gap, bus["bot_bn_top"] + 3.8)
+    units.append(("Hp", bo, y, {"a": "vbh", "b": "bp", "ck": "phi2", "ckb": "phi2b"}, 1))
     y += bo_h + gap
     for name in ("Sp2", "Sn2", "Sn1", "Sp1"):
         pol = name[1]
-        units.append((name, bs, y, {"a": "in" + pol, "b": "b" + pol, "ck": "phi1", "ckb": "phi1b"}))
+        units.append((name, bs, y, {"a": "in" + pol, "b": "b" + pol, "ck": "phi1", "ckb": "phi1b"}, 1))
         y += bs_h + gap
-    units.append(("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}))
-    y_hn = y_tn - gap - bo_h
-    units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}))
+    units.append(("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"}, -1))
+    y_hn = y_tp - bo_h - gap - bo_h
+    units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}, 1))
     # top rails: the inputs a pair between vss rails
     y0 = units[-3][2] + bs.chan_top + 15.0
     rails = [("vss", y0, 1.0), ("vdd", y0 + 2.0, 1.0), ("vcm", y0 + 4.0, 1.0), ("vss", y0 + 6.0, 1.0),
@@ -693,27 +680,27 @@ def th_lanes():
     taps["topn"] = [bus["top_An"]]
     for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
         taps[net] = [y_port]
-    for name, row, yo, ports in units:
+    for name, row, yo, ports, flip in units:
         for port, ty in row.tracks.items():
             if port in PORTS:
-                taps.setdefault(ports.get(port, port), []).append(yo + ty)
+                taps.setdefault(ports.get(port, port), []).append(yo + flip * ty)
     # inn reaches as low as inp, so both inputs carry the same wire
     taps["inn"].append(min(taps["inp"]))
     taps["inp"].append(min(taps["inn"]))
     for lane, d in (("A", -1), ("B", 1)):
         X = lambda x: d * (XL + x)
-        for name, row, yo, ports in units:
+        for name, row, yo, ports, flip in units:
             if d > 0:
-                top.add(gdstk.Reference(row.cell, (XL, yo)))
+                top.add(gdstk.Reference(row.cell, (XL, yo), x_reflection=flip < 0))
             else:
-                top.add(gdstk.Reference(row.cell, (-XL, yo), rotation=3.141592653589793, x_reflection=True))
+                top.add(gdstk.Reference(row.cell, (-XL, yo), rotation=3.141592653589793, x_reflection=flip > 0))
             for port, ty in row.tracks.items():
                 if port not in PORTS:
                     continue
                 net = ports.get(port, port)
                 for bn, bx, bw in BUS:
                     if bn == net:
-                        via(top, "M3", X(bx), yo + ty, n=2 if port in ("a", "b") else 1)
+                        via(top, "M3", X(bx), yo + flip * ty, n=2 if port in ("a", "b") else 1)
         for net, bx, bw in BUS:
             lo, hi = min(taps[net]), max(taps[net])
             rect(top, "M4", X(bx) - bw / 2, lo - 0.7, X(bx) + bw / 2, hi + 0.7)
@@ -759,10 +746,6 @@ def th_lanes():
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
             label(top, "M4", f"phi{lane}{net[3:]}", d * (XL + BUS_X[net]), y_port)
-        for pn in ("p", "n"):
-            key = "top_%s%s" % (lane.upper(), pn)
-            xe = d * (XL + BUS_X["topp" if pn == "p" else "topn"])
-            label(top, "TM1", f"top{lane}_{pn}", xe - d * 3.0, bus[key])
     # the bottom plates named in the top cell, so a bench's probe finds them even in a faulted extraction
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("bp", "bn"):
@@ -770,7 +753,7 @@ def th_lanes():
     # the bottom switches' gates named too: Sp1 and Sp2 are alike and in parallel, so LVS can't tell them apart
     x_g = sum(bs.span["g"]) / 2
     for lane, d in (("a", -1), ("b", 1)):
-        for name, row, yo, ports in units:
+        for name, row, yo, ports, flip in units:
             if row is bs:
                 name_net(top, "M3", f"x{lane}_x{name.lower()}_g", d * (XL + x_g), yo + bs.tracks["g"])
     return top
