@@ -79,6 +79,22 @@ def topvia1(cell, x, y, n=1):
     rect(cell, "TM1", x - e, y - e, x + e, y + e)
 
 
+CUTS = {"Via3": (0.19, 0.41, 0.05), "Via4": (0.19, 0.41, 0.05), "TV1": (0.42, 0.84, 0.42), "TV2": (0.9, 1.96, 0.5)}
+
+
+def cut_array(cell, cut, x0, x1, y0, y1):
+    """As many cuts as fit in the box (x0, y0, x1, y1) with their enclosure; the metals are drawn apart."""
+    s, p, e = CUTS[cut]
+    nx = int((abs(x1 - x0) - 2 * e - s) // p) + 1
+    ny = int((abs(y1 - y0) - 2 * e - s) // p) + 1
+    cx0 = (x0 + x1) / 2 - (nx - 1) * p / 2
+    cy0 = (y0 + y1) / 2 - (ny - 1) * p / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = cx0 + i * p, cy0 + j * p
+            rect(cell, cut, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
+
+
 def topvia2(cell, x, y, nx=1, ny=1):
     """TopMetal1 pad, nx x ny TopVia2 (TV2.a 0.9, TV2.b 1.06, TV2.c and .d 0.5), TopMetal2 pad; returns the pads'
     half sizes."""
@@ -593,14 +609,19 @@ def array(top):
             # upper quadrant: a TopMetal1 tab down from the inner unit, TopVia2 onto the band's line
             tm("TM1", xu - 1.93, yb - 0.95, xu + 1.93, ay)
             tv2(xu, yb, 2, 1)
-            # the band's line, out to the lane (TopVia2, TopMetal1, TopVia1, Via4 onto the bus) and in to the drop
-            xt = xb - d * 3.5
-            tm("TM2", min(xt, xd) - 1.05, yb - 1.5, max(xt, xd) + 1.05, yb + 1.5)
-            tv2(xt, yb, 2, 1)
-            tm("TM1", min(xt, xb) - 1.05, yb - 1.05, max(xt, xb) + 1.05, yb + 1.05)
-            tv1(xb, yb)
-            via(top, "M4", xb, yb, n=3)
-            label(top, "TM1", f"top{lane.lower()}_{pol}", (xt + xb) / 2, yb)
+            # the band's line in to the drop and out to the lane, where a stack of cut rows (Via3, Via4, TopVia1,
+            # TopVia2) runs along the top switch's plate track from 3 um inside the lane's edge to its bus
+            x0, x1 = sorted((d * (XL - 3.0), xb + d * 0.8))
+            tm("TM2", min(x0, xd) - 1.05, yb - 1.5, max(x1, xd) + 1.05, yb + 1.5)
+            rect(top, "M3", x0, yb - 0.5, x1, yb + 0.5)
+            rect(top, "M4", x0, yb - 1.0, x1, yb + 1.0)
+            rect(top, "M5", x0, yb - 1.05, x1, yb + 1.05)
+            tm("TM1", x0, yb - 1.05, x1, yb + 1.05)
+            cut_array(top, "Via3", x0, x1, yb - 0.5, yb + 0.5)
+            cut_array(top, "Via4", x0, x1, yb - 0.6, yb + 0.6)        # 3 rows (V4.b1)
+            cut_array(top, "TV1", x0, x1, yb - 1.05, yb + 1.05)
+            cut_array(top, "TV2", x0, x1, yb - 1.05, yb + 1.05)
+            label(top, "TM1", f"top{lane.lower()}_{pol}", (x0 + x1) / 2, yb)
             # the drop: TopMetal2 down to a TopVia2 pair and TopVia1 onto Metal5; lane B's pair below its TopVia1,
             # so its island ends below lane A's Metal5 lines and the grounded TopMetal1 covers them
             yv = ym + (0.93 if lane == "A" else -0.93)
@@ -633,7 +654,7 @@ def array(top):
         rect(top, "TV2", -0.45, y - 0.45, 0.45, y + 0.45)
     return {"top_Ap": levels["Ap"], "top_An": levels["An"], "bot_bp_top": botT["p"], "bot_bn_top": botT["n"],
             "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]), "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]),
-            "lowest": -(R + 11.5)}, R
+            "lowest": -(R + 11.5), "botT": botT, "botB": botB}, R
 
 
 def th_lanes():
@@ -699,17 +720,38 @@ def th_lanes():
                     continue
                 net = ports.get(port, port)
                 for bn, bx, bw in BUS:
-                    if bn == net:
-                        via(top, "M3", X(bx), yo + flip * ty, n=2 if port in ("a", "b") else 1)
+                    if bn == net and net not in ("topp", "topn"):      # the top plates' stacks: array()
+                        if port in ("a", "b"):
+                            # a 1 um track onto a 1.6 um bus: 2 x 3 cuts
+                            yt = yo + flip * ty
+                            rect(top, "M3", X(bx) - bw / 2, yt - 0.5, X(bx) + bw / 2, yt + 0.5)
+                            rect(top, "M4", X(bx) - bw / 2, yt - 0.5, X(bx) + bw / 2, yt + 0.5)
+                            cut_array(top, "Via3", X(bx) - bw / 2, X(bx) + bw / 2, yt - 0.5, yt + 0.5)
+                        else:
+                            via(top, "M3", X(bx), yo + flip * ty)
         for net, bx, bw in BUS:
             lo, hi = min(taps[net]), max(taps[net])
             rect(top, "M4", X(bx) - bw / 2, lo - 0.7, X(bx) + bw / 2, hi + 0.7)
-        # bp and bn doubled on Metal5, above the plates' own Metal5 buses
+        # bp and bn doubled on Metal5, above the plates' own Metal5 buses and between them, clear of the other
+        # plate's bus where it crosses. bp's lower piece starts above the higher of the lane's two buses below the
+        # array, so both lanes reach their lower bp bus through the same vias.
+        botB = bus["botB"]["A" if d < 0 else "B"]
+        spans = {"bp": [(bus["bot_bn_top"] + 2.5, max(taps["bp"]) + 0.7),
+                        (max(botB["p"], botB["n"]) + 1.5, bus["botT"]["p"] + 1.0)],
+                 "bn": [(bus["bot_bn_top"] + 2.5, max(taps["bn"]) + 0.7),
+                        (botB["n"] - 1.0, bus["botT"]["n"] + 1.0)]}
         for net in ("bp", "bn"):
-            lo, hi = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
-            rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
-            for k in range(int((hi - lo - 1.0) // 10.0) + 1):
-                via(top, "M4", X(BUS_X[net]), lo + 0.6 + 10.0 * k, n=2)
+            for i, (lo, hi) in enumerate(spans[net]):
+                rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
+                if i == 0:
+                    ys = [lo + 0.6 + 10.0 * k for k in range(int((hi - lo - 1.0) // 10.0) + 1)]
+                else:       # clear of the Metal5 buses' own vias at either end
+                    n = int((hi - lo - 6.0) // 10.0) + 1
+                    ys = [lo + 3.0 + k * (hi - lo - 6.0) / max(n - 1, 1) for k in range(n)]
+                    if net == "bp":
+                        via(top, "M4", X(BUS_X[net]), lo + 0.8, n=3)
+                for y in ys:
+                    via(top, "M4", X(BUS_X[net]), y, n=2)
     # rails, each to its outermost bus
     for net, yr, w in rails:
         xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
