@@ -1,6 +1,6 @@
 """Mirrored XOR of th_lanes' array region: lane B's half (x > 0) mirrored about the array's axis, XORed with
-lane A's half, area per layer; in the whole region and above the ring's lower edge (the crossing below the
-array left out).
+lane A's half, area per layer; in the whole region and above the ring's lower edge (the bottom plates' buses
+below the array left out).
 
     python3 layout/mirror_xor.py [GDS]          # default build/gds/th_lanes.gds
 """
@@ -10,10 +10,13 @@ from pathlib import Path
 
 import gdstk
 
+from th_lanes import EDGE, P, PLATE, XL
+
 ROOT = Path(__file__).resolve().parent.parent
-# array region: out to the lanes' inner edge, from the crossing below the array to the buses above it
-X_MAX, Y_MIN, Y_MAX = 56.0, -81.1, 56.6
-Y_RING = -40.5
+# array region: out to the lanes' inner edge, from the grounded Metal5 line below the array to the bottom-plate
+# buses above it
+Y_RING = -(EDGE + PLATE + 2 * P + 9.07 / 2 + 0.6)
+X_MAX, Y_MIN, Y_MAX = XL - 1.0, Y_RING - 11.5, -Y_RING + 5.1
 LAYERS = {"Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "MIM": (36, 0), "TopVia1": (125, 0),
           "TopMetal1": (126, 0), "TopVia2": (133, 0), "TopMetal2": (134, 0)}
 

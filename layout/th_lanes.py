@@ -535,10 +535,10 @@ def array(top):
     and the ring's edge."""
     cap = pcell("cmim", w=UNIT, l=UNIT)
     half = 9.07 / 2
-    ax, ay = PC / 2, PB / 2
-    xs = [-(ax + 2 * P), -(ax + P), -ax, ax, ax + P, ax + 2 * P]
-    ys = [ay + 2 * P, ay + P, ay, -ay, -(ay + P), -(ay + 2 * P)]
-    cx, cy = ax + 2 * P, ay + 2 * P      # the ring's centre lines
+    half_x, half_y = PC / 2, PB / 2
+    xs = [-(half_x + 2 * P), -(half_x + P), -half_x, half_x, half_x + P, half_x + 2 * P]
+    ys = [half_y + 2 * P, half_y + P, half_y, -half_y, -(half_y + P), -(half_y + 2 * P)]
+    cx, cy = half_x + 2 * P, half_y + 2 * P      # the ring's centre lines
     R = cy + half + 0.6                  # upper edge of the ring's Metal5
     botT = {"p": R + 1.75, "n": R + 4.0}            # bottom-plate Metal5 buses, 2 um wide
     botB = {"B": {"p": -(R + 1.75), "n": -(R + 4.0)}, "A": {"n": -(R + 6.25), "p": -(R + 8.5)}}
@@ -600,41 +600,41 @@ def array(top):
             tm("TM2", x - 1.93, min(yu) - 1.93, x + 1.93, max(yu) + 1.93)
     levels = {}
     for lane, d in (("A", -1), ("B", 1)):
-        m5 = M5_A if lane == "A" else M5_B
+        metal5 = M5_A if lane == "A" else M5_B
         for pol in "np":
-            xu = cols[(lane, pol)]["up"][0]             # upper quadrant column (x of the lane's side)
-            xl = cols[(lane, pol)]["down"][0]           # lower quadrant column (the other side)
-            yb, ym, xd = BAND[pol], m5[pol], d * DROP[pol]
-            xb = d * (XL + BUS_X["top" + pol])          # the lane's topp / topn bus
+            x_upper = cols[(lane, pol)]["up"][0]        # upper quadrant's column, the lane's side
+            x_lower = cols[(lane, pol)]["down"][0]      # lower quadrant's column, the other side
+            y_line, y_metal5, x_drop = BAND[pol], metal5[pol], d * DROP[pol]
+            x_bus = d * (XL + BUS_X["top" + pol])       # the lane's topp / topn bus
             # upper quadrant: a TopMetal1 tab down from the inner unit, TopVia2 onto the band's line
-            tm("TM1", xu - 1.93, yb - 0.95, xu + 1.93, ay)
-            tv2(xu, yb, 2, 1)
+            tm("TM1", x_upper - 1.93, y_line - 0.95, x_upper + 1.93, half_y)
+            tv2(x_upper, y_line, 2, 1)
             # the band's line in to the drop and out to the lane, where a stack of cut rows (Via3, Via4, TopVia1,
             # TopVia2) runs along the top switch's plate track from 3 um inside the lane's edge to its bus
-            x0, x1 = sorted((d * (XL - 3.0), xb + d * 0.8))
-            tm("TM2", min(x0, xd) - 1.05, yb - 1.5, max(x1, xd) + 1.05, yb + 1.5)
-            rect(top, "M3", x0, yb - 0.5, x1, yb + 0.5)
-            rect(top, "M4", x0, yb - 1.0, x1, yb + 1.0)
-            rect(top, "M5", x0, yb - 1.05, x1, yb + 1.05)
-            tm("TM1", x0, yb - 1.05, x1, yb + 1.05)
-            cut_array(top, "Via3", x0, x1, yb - 0.5, yb + 0.5)
-            cut_array(top, "Via4", x0, x1, yb - 0.6, yb + 0.6)        # 3 rows (V4.b1)
-            cut_array(top, "TV1", x0, x1, yb - 1.05, yb + 1.05)
-            cut_array(top, "TV2", x0, x1, yb - 1.05, yb + 1.05)
-            label(top, "TM1", f"top{lane.lower()}_{pol}", (x0 + x1) / 2, yb)
+            x_in, x_out = sorted((d * (XL - 3.0), x_bus + d * 0.8))
+            tm("TM2", min(x_in, x_drop) - 1.05, y_line - 1.5, max(x_out, x_drop) + 1.05, y_line + 1.5)
+            rect(top, "M3", x_in, y_line - 0.5, x_out, y_line + 0.5)
+            rect(top, "M4", x_in, y_line - 1.0, x_out, y_line + 1.0)
+            rect(top, "M5", x_in, y_line - 1.05, x_out, y_line + 1.05)
+            tm("TM1", x_in, y_line - 1.05, x_out, y_line + 1.05)
+            cut_array(top, "Via3", x_in, x_out, y_line - 0.5, y_line + 0.5)
+            cut_array(top, "Via4", x_in, x_out, y_line - 0.6, y_line + 0.6)        # 3 rows (V4.b1)
+            cut_array(top, "TV1", x_in, x_out, y_line - 1.05, y_line + 1.05)
+            cut_array(top, "TV2", x_in, x_out, y_line - 1.05, y_line + 1.05)
+            label(top, "TM1", f"top{lane.lower()}_{pol}", (x_in + x_out) / 2, y_line)
             # the drop: TopMetal2 down to a TopVia2 pair and TopVia1 onto Metal5; lane B's pair below its TopVia1,
             # so its island ends below lane A's Metal5 lines and the grounded TopMetal1 covers them
-            yv = ym + (0.93 if lane == "A" else -0.93)
-            tm("TM2", xd - 1.05, min(yv, ym), xd + 1.05, yb)
-            tv2(xd, yv, 1, 2)
-            tm("TM1", xd - 1.05, min(yv - 1.93, ym - 1.05), xd + 1.05, max(yv + 1.93, ym + 1.05))
-            tv1(xd, ym)
+            y_pair = y_metal5 + (0.93 if lane == "A" else -0.93)
+            tm("TM2", x_drop - 1.05, min(y_pair, y_metal5), x_drop + 1.05, y_line)
+            tv2(x_drop, y_pair, 1, 2)
+            tm("TM1", x_drop - 1.05, min(y_pair - 1.93, y_metal5 - 1.05), x_drop + 1.05, max(y_pair + 1.93, y_metal5 + 1.05))
+            tv1(x_drop, y_metal5)
             # Metal5 under the band to the lower quadrant's tab, TopVia1 up, a TopMetal1 tab up to its inner unit
-            xo = xl - d * TAB
-            rect(top, "M5", min(xd, xo) - 1.0, ym - 1.0, max(xd, xo) + 1.0, ym + 1.0)
-            tv1(xo, ym)
-            tm("TM1", xo - 1.05, -ay, xo + 1.05, ym + 1.05)
-            levels[lane + pol] = yb
+            x_tab = x_lower - d * TAB
+            rect(top, "M5", min(x_drop, x_tab) - 1.0, y_metal5 - 1.0, max(x_drop, x_tab) + 1.0, y_metal5 + 1.0)
+            tv1(x_tab, y_metal5)
+            tm("TM1", x_tab - 1.05, -half_y, x_tab + 1.05, y_metal5 + 1.05)
+            levels[lane + pol] = y_line
     # grounded Metal5 line between the two lanes' Metal5 lines, tied up to the grounded TopMetal1
     w = DROP["p"] + 3.0
     rect(top, "M5", -w, M5_VSS - 0.5, w, M5_VSS + 0.5)
@@ -642,12 +642,12 @@ def array(top):
     # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
     reg1 = [(-0.83, -cy, 0.83, cy),                                   # the vertical axis
             (-(cx + 3.0), -(EDGE - 2.5), cx + 3.0, EDGE - 2.5)]         # the band
-    for x in (-(ax + P), -ax, ax, ax + P):                            # under the grounded Metal5 line's ties
+    for x in (-(half_x + P), -half_x, half_x, half_x + P):                            # under the grounded Metal5 line's ties
         reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -cy))
     vss_fill(top, "TM1", reg1, sig1, 2.0, 1.64)
     # grounded Metal5 line below the bottom-plate buses: lane A's outer bus sees vss as lane B's sees the ring
     rect(top, "M5", -(R + 0.5), -(R + 10.7), R + 0.5, -(R + 9.9))
-    for x in (-(ax + P), -ax, ax, ax + P):
+    for x in (-(half_x + P), -half_x, half_x, half_x + P):
         topvia1(top, x, -(R + 10.3))
     vss_fill(top, "TM2", [(-1.5, -(cy + 6.0), 1.5, cy + 6.0)], sig2, 2.0, 2.0)
     for y in (-(EDGE - 4.0), 0.0, EDGE - 4.0):
