@@ -22,25 +22,41 @@ from Magic's extractions; `python3 layout/mirror_xor.py [GDS]` the mirrored XOR 
   units in a 4 x 4 core whose every capacitor has its centroid at the array's centre, ringed by 20 dummies
   with both plates on vss. Lane A's units fill the upper-left and lower-right quadrants, lane B's the
   mirror quadrants; in a quadrant each column of two units is one capacitor (p outer, n inner), so the two
-  lanes' units meet only across the array's axes, where the pitch opens from 13 to 18.82 um for a grounded
-  TopMetal1 cross (and a grounded TopMetal2 strip on the vertical axis). Top plates: a TopVia2 each onto
-  its column's TopMetal2 line, which passes over no other capacitor's unit; above the array each lane's
-  buses go straight out to its own side, below it the lanes cross once near the axis (A over on
-  TopMetal2, B under on Metal5 through two 2 x 2 TopVia1 arrays, a grounded TopMetal1 plate between);
-  lane A's two far columns hop through TopMetal1 (two TopVia2) just below the ring, which evens the two
-  lanes' resistance and capacitance to their far units; a TopMetal2 pair on each side (Vp, Vn) joins a
-  lane's buses above and below. Bottom plates: 2 x 3 x 3 Via4 a unit onto a 3 um Metal4 column line, 3 x 3
-  Via4 onto 2 um Metal5 buses, 3 x 3 Via4 onto the lane's bottom-plate bus.
-- Lanes: eight unit cells a column, lane B's the mirror of lane A's about the array's axis. Above the
-  array: Sp1, Sn1, Sn2, Sp2 (the four input switches, p and n alternating so both sides reach the array
-  over the same mean length), Hp, Tp; below it Tn, Hn; then the vbh block and its supply rails. Tp and Tn
-  sit at the array's top and bottom edge, their plate track where the array's top-plate bus ends (2 x 2
-  TopVia1 and 3 x 3 Via4 down to a short Metal4 bus). Eighteen vertical Metal4 buses over each column,
-  from the array outward: topp, topn, vss, bp, bn, vss, inp, inn, vss, vcm, vbh, phi2b, phi2, phi1b, phi1,
-  phi1eb, vdd, phi1e; the plate and input buses are 1.6 um wide, the others 0.8. Each bus runs from its
-  first tap to its last (a port label counts as a tap), 2 x 2 Via3 onto the a and b tracks. bp and bn are
-  doubled on Metal5 from their switches down to the array. The phase buses of the two lanes are mirror
-  images.
+  lanes' units meet only across the array's axes. The pitch is 13 um, 28 um across the vertical axis (a
+  grounded TopMetal1 strip 1.66 um wide and a grounded TopMetal2 strip on it) and 36.82 um across the
+  horizontal one, which holds the band where each capacitor's two quadrants join.
+- Top plates: 2 x 2 TopVia2 a unit onto a 3.86 um TopMetal2 line over the column's two units. From the
+  upper quadrant's inner unit a TopMetal1 tab goes down into the band, two TopVia2 onto the lane's TopMetal2
+  line (n 12 um above the band's centre, p 7 um, 3 um wide), which runs out sideways to the lane's top
+  switch (lane A's to the left, lane B's to the right) and in to a drop beside the vertical axis (n 4.1 um
+  from it, p 8.2 um). At the drop two TopVia2, a TopMetal1 island and 2 x 2 TopVia1 take the line down to a
+  2 um Metal5 line, which runs under the band's grounded TopMetal1 to the lower quadrant on the other side,
+  where 2 x 2 TopVia1 and a TopMetal1 tab (3.3 um out from the column's centre) go up to its inner unit.
+  Lane A's Metal5 lines (0 and -2.5 um) lie above lane B's (-7 and -9.5 um), a grounded Metal5 line
+  between them (-4.75 um); lane B's TopVia2 pairs sit below its TopVia1, so the grounded TopMetal1 covers
+  lane A's Metal5 lines where lane B's drops pass over them. So the two lanes cross only between TopMetal2
+  and Metal5 with grounded TopMetal1 between; inside a lane, p's tab passes under n's TopMetal2 line and
+  n's drop over p's Metal5 line. Grounded TopMetal1 fills the band (2 um clear of signal TopMetal1),
+  joined to the ring. The band is lane B's mirror image of lane A's but for the Metal5 levels, the drops'
+  lengths and the lower tabs' lengths (lane A's tabs 7 um longer, lane B's drops 7 um longer).
+- Bottom plates: 2 x 3 x 3 Via4 a unit onto a 3 um Metal4 column line, out of the array (up from the upper
+  quadrants, down from the lower ones), 3 x 3 Via4 onto 2 um Metal5 buses, 3 x 3 Via4 onto the lane's
+  bottom-plate bus; below the array lane B's buses pass over lane A's column lines.
+- Lanes: eight unit cells a column, lane B's the mirror of lane A's about the array's axis. From the top: Sp1,
+  Sn1, Sn2, Sp2 (the four input switches, p and n alternating so both sides reach the array over the same mean
+  length), Hp (above the bottom plates' Metal5 buses), then beside the array Tn and Tp, Tp mirrored about its
+  row so that its plate track is on top, each plate track on its band line; below them Hn, then the vbh block
+  and its supply rails. Each top plate leaves the band through a stack of cut rows along the top switch's
+  plate track, from 3 um inside the lane's edge to the outer side of its bus: Via3 in 2 rows, Via4 in 3 rows
+  (V4.b1), TopVia1 in 2 rows, TopVia2 in one (p: 30, 45, 12 and 3 cuts; n: 42, 63, 18 and 4); the ports topa_p
+  .. topb_n are labelled on its TopMetal1. The top switches' plate and vcm sides leave on opposite sides of
+  their row. Eighteen vertical Metal4 buses over each column, from the array outward: topp, topn, vss, bp, bn,
+  vss, inp, inn, vss, vcm, vbh, phi2b, phi2, phi1b, phi1, phi1eb, vdd, phi1e; the plate and input buses are
+  1.6 um wide, the others 0.8. Each bus runs from its first tap to its last (a port label counts as a tap);
+  the units' a and b tracks reach their buses through 2 x 3 Via3. bp and bn are doubled on Metal5 from their
+  switches down to the Metal5 buses above the array, and again beside the array between the buses above and
+  below it (bp's lower piece from above the higher of the lane's two buses below the array, so both lanes
+  reach it through the same vias). The phase buses of the two lanes are mirror images.
 - Rails at the top, from the lanes up: vss, vdd, vcm, vss, inp, inn, vss (inp and inn 2 um wide, a
   shielded pair, each only as long as its outermost bus); inn's bus reaches as low as inp's, so the two
   carry the same wire. vbh leaves the vbh block on the axis (Metal4 up, a Metal5 strap out to both lanes
@@ -53,6 +69,8 @@ by drawing both and comparing every shape). Extraction figures: `make layout`, t
 same GDS (`signoff extract` with a private configuration equal to signoff/lanes.toml's cell but
 `parasitics = "rc"`, 12 s; not committed). Resistances are from the switch's fingers (shorted together) to
 each MIM unit's plate, or from the port's label to the switches' fingers.
+Second round (the band on the horizontal axis and the cut rows, layout/th_lanes.py of this note's
+commit): the same commands, marked "second round" below; its before is the first round's after.
 
 ### F1: the bottom plates and the inputs
 - Couplings, each lane alike (`lanes_figures.py`, C extraction), before and after: C(bp, inp) 24.83 and
@@ -75,6 +93,17 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   Metal4 column lines, 3 x 3 Via4 onto 2 um Metal5 plate buses and onto the lane's buses, bp and bn doubled
   on Metal5. The 5 ohm aim is missed; the rest is not broken down (the Metal5 plate buses out to the far
   quadrants, about 90 um, and the single TopVia2 a unit are the likely larger parts).
+- Second round, RC extraction, before and after: top switch to units 8.4-16.3 and 3.5-7.4 ohm; bottom
+  switches 9.6-17.3 and 7.6-14.4 ohm; top plus bottom, the worst unit of a lane, 30.6-33.5 and 19.3-21.5
+  ohm. The top path: the quadrants' join in the band (to the far units one 2 um Metal5 line of 19-38 um
+  and two 2 x 2 TopVia1, in place of the TopMetal2 and TopMetal1 runs around the array), 2 x 2 TopVia2 a
+  unit, two TopVia2 at every TopMetal1-TopMetal2 step, and the cut rows along the top switches' plate tracks in
+  place of one 2 x 2 Via3, 3 x 3 Via4, 2 x 2 TopVia1 stack. The bottom path: 2 x 3 Via3 onto the bp and
+  bn buses, and bp and bn doubled on Metal5 beside the array too (the far units' 17.3 ohm became 14.4).
+- Still over the 5 ohm aim: the bottom path's far units (the 1.6 um bp / bn Metal4 buses, about 110 um
+  from the Metal5 buses above the array to those below it, doubled on Metal5 only where no other plate's
+  bus crosses, and 3 x 3 Via4 at each of their ends; Magic's Via1-Via4 are 9 ohm a cut), and the top
+  path's far units (the 2 um Metal5 line, up to 38.5 um, about 1.7 ohm). Not broken down further.
 - Not run: the RC extraction's `lanebw` (the review's record of what C-only leaves out).
 
 ### F3: lane B against lane A
@@ -96,6 +125,20 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
 - Lane to lane, top plate to top plate (the kick's budget, 0.1 fF): pp 0.030, nn 0.064, pn 0.009, np
   0.018 fF before; 0.037, 0.080, 0.012, 0.017 after. Lane B's Metal5 crossing widened to 3 um gave nn
   0.115-0.251 fF in the variants tried (its n line nears lane A's n TopMetal1 bus); it stays 1.2 um wide.
+- Second round: the mirrored XOR (`python3 layout/mirror_xor.py`, its region now from the grounded Metal5
+  line below the array to the bottom-plate buses above it), um2, whole region and above the ring's lower
+  edge: Metal4 27.0 and 0, Via4 1.3 and 0, Metal5 417.2 and 141.2, TopVia1 5.6 and 5.6, TopMetal1 191.4
+  and 191.4, TopVia2 6.5 and 6.5, TopMetal2 41.2 and 41.2. Above the ring's edge the XOR is now the band:
+  the two lanes cross there, so one lane's Metal5 lines lie above the other's and the tabs and drops differ
+  in length (section Structure); below it, the bottom plates' buses as before.
+- Second round, RC extraction, top switch to the far units (the lower quadrant's), A against B: p 7.43
+  and 7.42 ohm, n 6.32 and 6.30 ohm; bottom switches to the far units: p 14.43 and 13.99 ohm, n 13.47 and
+  13.34 ohm. Top-plate wiring capacitance, A against B: p 44.04 and 44.50 fF, n 40.92 and 40.22 fF.
+- Second round, lane to lane, top plate to top plate: pp 0.089, nn 0.007, pn 0.001, np 0.038 fF. Found by
+  extracting variants: lane B's p drop 0.34 um (in x) from lane A's lower inner units gave np 0.268 fF with
+  the vertical axis at 24 um, hence 28 um; lane B's TopVia2 pairs above its TopVia1 (island over lane A's
+  Metal5 lines) gave np 0.325 fF; the band's TopMetal1 fill stopped below the TopMetal2 lines gave pp
+  0.127 fF (1 fF less on each plate), so the fill stays under them.
 
 ### F4: the top-plate load
 - Top-plate wiring capacitance (C extraction): 57.0-57.3 fF before, 50.7-52.7 after. Of topa_p's: vcm
@@ -105,12 +148,19 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   after: ctop_fF 83.73 and 77.94; Cs/(Cs + Ctop) gain 0.8565 and 0.8651.
 - lanebw's held gain (`signoff run signoff/lanes.toml`): 0.865 (tt), 0.874 (ss_cold), 0.874 (ss_hot),
   0.853 (ff_hot); the run in section "lanebw's cost" read 0.856 at tt and 0.867 at ss_hot.
-- Not done: the quadrants are still joined around the array (Vp, Vn and the crossing below it). Joining
-  them inside it needs the two lanes' joins to cross in the array's horizontal axis, each crossing a
-  shielded bridge (one lane under the other on Metal5 below a grounded TopMetal1 plate), and a wider axis
-  (some 30 um in place of 18.82) to keep the bridges' vias 8 um from the other lane's lines; not
-  drawn. The top switches are where the array's buses end (Tp above it, Tn below it), their plate and
-  vcm sides on opposite sides of the row.
+- Second round: each capacitor's quadrants joined inside the array through the band on its horizontal
+  axis (section Structure), the top switches beside the array with their plate tracks on the band's lines
+  and their vcm sides on the far side of their rows. Top-plate wiring capacitance (C extraction) 50.7-52.7
+  fF before, 40.2-44.5 fF after; of topa_p's 44.0 fF: vss 23.3, topa_n 9.6 (5.7 before: the two TopMetal2
+  lines 2 um apart over some 55 um, the two Metal5 lines 0.5 um apart), its own bottom plate 4.6, vcm 4.0.
+  Lines 4 um apart (the band 4 um taller) moved 1.3 fF from topa_n to vss and left the total alike; not
+  kept.
+- Second round, lane bench at tt (`signoff sim signoff/ullage.toml lane --corner tt --out
+  build/dev/lane_tt2`): ctop_fF 77.94 before, 71.28 after; Cs/(Cs + Ctop) gain 0.8651 and 0.8752 (inside
+  the bench's 0.8-0.9 window).
+- Second round, lanebw's held gain (`signoff run signoff/lanes.toml -j 2`), lane A / lane B: 0.8747 /
+  0.8746 (tt), 0.8832 / 0.8833 (ss_cold), 0.8837 / 0.8837 (ss_hot), 0.8639 / 0.8639 (ff_hot); 0.865,
+  0.874, 0.874, 0.853 before.
 
 ### F5: the phase buses
 - Every bus runs from its first tap to its last; vdd runs between phi1eb and phi1e. C extraction, before
@@ -121,6 +171,14 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   track_window 1.815 and 1.825 ns; at ss_hot sample_order 103.6 and 92.7 ps, nonoverlap 89.5 and 87.1 ps
   (margin 10.5 and 12.9 ps to 100), track_window 1.636 and 1.653 ns (margin 36 and 53 ps).
 - The phase window at ff_hot lost 1.4 ps: phi2's bus, now ended at Hn, is lighter and phi2 rises sooner.
+- Second round: the top switches sit beside the array, so phi1e and phi1eb end there, not below it.
+  phi1eb 88.2 fF before, 83.1 fF after (14.5 fF of it to phi1e); from its port to the top switches'
+  gates (RC extraction, lane A) Tp 39.6 and 44.7 ohm, Tn 50.5 and 41.7 ohm. Clock rows, the commands
+  above with `--out build/dev/clk_ff2` and `build/dev/clk_ss2`, every row met: at ff_hot sample_order
+  45.97 ps (46.7 before), nonoverlap 53.24 ps (margin 3.24 ps to 50; 3.8 before), track_window 1.826 ns;
+  at ss_hot sample_order 91.51 ps, nonoverlap 86.16 ps (margin 13.84 ps to 100), track_window 1.654 ns
+  (margin 54 ps). switch_nonoverlap 215.7 and 387.3 ps, bottom_after_sample 65.8 and 113.1 ps,
+  bottom_after_hold 135.0 and 272.0 ps (ff_hot, ss_hot).
 - phi1eb from its port to the top switches' gates (RC extraction): Tp 30.6 ohm and Tn 41.1 before, 39.6
   and 50.5 after (lane A): the ports are at the top rails, which moved up by two input switches.
 
@@ -133,6 +191,9 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
 - Kick at ff_hot, `signoff sim signoff/ullage.toml kick --corner ff_hot --out build/dev/kick_ff`: 0.319 mV
   before, 0.329 mV after (limit 0.4); the inputs carry some 20 fF more wire each, 30.6 fF of it the pair's
   own coupling.
+- Second round: port to the switches inp 10.29 and 9.63 ohm, inn 12.05 and 11.47 ohm (2 x 3 Via3 onto the
+  buses); wiring capacitance unchanged (164.9 and 166.3 fF). Kick at ff_hot (`--out build/dev/kick_ff2`):
+  PENDING_KICK
 
 ### The lanes run and the lane bench
 - `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec). lane_bandwidth
@@ -141,6 +202,13 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   "Lane-to-lane coupling of the top plates").
 - Lane bench at tt, before and after: ron_bottom 17.93 and 17.94 ohm, ron_top 20.11 and 20.11,
   ron_hold 40.33 and 40.21, tau_track 31.50 and 31.51 ps, hold_settle 0.0022 and 0.0011 mV.
+- Second round, `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec; spec 503
+  s). lane_bandwidth, lane A / lane B: tt 3.259 / 3.265 GHz, ss_cold 2.898 / 2.902, ss_hot 2.708 / 2.713,
+  ff_hot 3.510 / 3.517; the row is the worst, 2.708 GHz (at least 1). Each corner's f3db is 0.7-0.9 %
+  below the first round's while the held gain rose 1.1-1.3 %; not analysed. Area 1.138e5 um2.
+- Second round, lane bench at tt (`--out build/dev/lane_tt2`): ron_bottom 17.94 ohm, ron_top 20.10,
+  ron_hold 40.43, tau_track 31.51 ps, hold_settle 0.0019 mV; rows ron_bottom, ron_top and hold_settle
+  met.
 
 ### The planted fault, re-cut
 - tests/faults/lanes_phi1eb_loaded.patch now adds its 40 x 73 um Metal4 plate over a grounded Metal3
@@ -151,6 +219,8 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   the same command on the clean tree: 0.045 ps.
 - The first cut of the patch (a plate below the vbh block's rails) read 17.7 / 25.5 / 26.2 / 12.3 ps at
   tt / ss_cold / ss_hot / ff_hot on a patched copy; unpatched, the model's lanes run read 0.015-0.026 ps.
+- Second round: the same hunk, re-cut against the new script (it had applied with a 29-line offset).
+  PENDING_FAULT
 
 ## Lane-to-lane coupling of the top plates (fixed)
 - Seen: with the chain on the extracted lanes, `signoff sim signoff/ullage.toml kick --corner tt` gave
@@ -181,6 +251,11 @@ each MIM unit's plate, or from the port's label to the switches' fingers.
   grounded Metal5 line, placed by measurement, evens them).
 
 ## Failures seen (and fixed)
+- Second round, drc of th_lanes: V4.b1 (a Via4 array of more than 3 x 3 needs a wider space in one
+  direction) on the first top-plate stacks with 4 rows of Via4, now 3 rows; V4.b (0.22 um) where the Metal5
+  doubling's Via4 beside the array met the 3 x 3 Via4 of the bottom plates' Metal5 buses, now 3 um from
+  either end of the doubling. The first placement of Tp and Tn overlapped (Tp's row on the lower band
+  line, Tn's on the upper one): the unit on the upper line is now Tn, the mirrored one Tp.
 - The clk bench on the extracted lanes voided its four bottom-switch rows: no vector v(xl.xa_xsp1_g)
   (`signoff sim signoff/crossings.toml clk`, 2026-12-20). Sp1 and Sp2 are alike and in parallel, so
   the match gives their gate nets no schematic name; the script now names each bootstrap unit's gate
