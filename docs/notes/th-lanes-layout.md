@@ -193,7 +193,13 @@ commit): the same commands, marked "second round" below; its before is the first
   own coupling.
 - Second round: port to the switches inp 10.29 and 9.63 ohm, inn 12.05 and 11.47 ohm (2 x 3 Via3 onto the
   buses); wiring capacitance unchanged (164.9 and 166.3 fF). Kick at ff_hot (`--out build/dev/kick_ff2`):
-  PENDING_KICK
+  0.481 mV, row kickback missed (limit 0.4; 0.329 with the first round's layout). Lane B's held value
+  moves more than lane A's: kick_tone 0.231 (A) and 0.481 mV (B), kick_dc_neg 0.337 and 0.431, kick_dc_pos
+  0.110 and 0.030 mV. Top plate to top plate between the lanes went down on the formula's terms (Cpp + Cnn -
+  Cpn - Cnp 0.088 fF before, 0.057 after) and top plate to the other lane's bottom plates from 0.39-0.49 to
+  0.01 fF; xa_bn to xb_bn rose from 4.82 to 6.63 fF, vcm's wire fell from 147.5 to 130.9 fF and vbh's
+  from 128.6 to 115.6 fF, and each top plate carries some 7 fF less. Cause not found; open, and a
+  reason not to take this layout into the chain until kick passes again.
 
 ### The lanes run and the lane bench
 - `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec). lane_bandwidth
@@ -220,7 +226,11 @@ commit): the same commands, marked "second round" below; its before is the first
 - The first cut of the patch (a plate below the vbh block's rails) read 17.7 / 25.5 / 26.2 / 12.3 ps at
   tt / ss_cold / ss_hot / ff_hot on a patched copy; unpatched, the model's lanes run read 0.015-0.026 ps.
 - Second round: the same hunk, re-cut against the new script (it had applied with a 29-line offset).
-  PENDING_FAULT
+  On a patched copy (`patch -p1`, then th_lanes.py, `signoff extract` and merge_fingers.py as in `make
+  layout`): phia1eb 290.0 fF against 83.1 (phib1eb 83.1), some 207 fF more. `signoff sim
+  signoff/ullage.toml skew --corner tt --samples 0 --out build/dev/skewf` there: nominal skew 16.65 ps
+  (lane A's delay 115.2 ps, lane B's 98.6), row lane_skew_nominal (at most 2.36 ps) missed; on the clean
+  tree (`--out build/dev/skew_clean2`): 0.047 ps, met.
 
 ## Lane-to-lane coupling of the top plates (fixed)
 - Seen: with the chain on the extracted lanes, `signoff sim signoff/ullage.toml kick --corner tt` gave
