@@ -10,8 +10,8 @@ sfdr240: single-lane SFDR at 240 MHz, -1 dBFS, whole chain (both lanes read from
 .param fin=238.80597014925374e6 amp=0.1783 nsamp=67 tskip=25n
 Vsp sp 0 dc 0.6 sin(0.6 {2*amp} {fin})
 Vsn sn 0 dc 0.6 sin(0.6 {-2*amp} {fin})
-.save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
+.save v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2) v(xdut.xchain.xlanes.xa_xhp_g) v(xdut.xchain.xlanes.xa_xhn_g) v(xdut.xchain.xlanes.xb_xhp_g) v(xdut.xchain.xlanes.xb_xhn_g) v(xdut.xchain.xlanes.vbh)
 .control
 tran 2p 294.5n 0 5p
-write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2)
+write chain.raw v(topa_p) v(topa_n) v(topb_p) v(topb_n) v(xdut.phia2) v(xdut.phib2) v(xdut.xchain.xlanes.xa_xhp_g) v(xdut.xchain.xlanes.xa_xhn_g) v(xdut.xchain.xlanes.xb_xhp_g) v(xdut.xchain.xlanes.xb_xhn_g) v(xdut.xchain.xlanes.vbh)
 .endc

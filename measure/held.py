@@ -14,7 +14,10 @@ each lane must lie within ANCHOR_DB of the pin amplitude times the expected gain
 give its samples, and the raw file must reach the deck's stop time. A failed anchor exits non-zero,
 which voids the run.
 
-    python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3
+    python3 -m measure.held sfdr     sfdr_dBc = the worse lane; sfdr_a_dBc, sfdr_b_dBc, gain, hd2, hd3; hold_move_mV, the
+                                     largest change of a held value from 0.3 ns after its hold switches close
+                                     to its read (where the deck saves their gates and vbh); hold_move_phi2_mV
+                                     the same from phi2's rise + 0.3 ns
     python3 -m measure.held bw       f3db_GHz from the held amplitudes of the deck's tones (params tone_f<i>, tone_a)
     python3 -m measure.held lanebw   the same for the lanes alone (benches/lanebw.sp): no buffer, so the low
                                      tone's held gain is anchored to LANE_GAIN, Cs/(Cs + Ctop), not EXPECTED_GAIN
@@ -34,6 +37,8 @@ from measure.raw import RawError, load
 from measure.ratings import RatingsError, deck_times, read_deck, value
 
 READ_BEFORE_FALL = 100e-12   # s: the read point before phi2 falls
+HOLD_FROM = 0.3e-9            # s: after the hold switches close, the hold transition is over and the held value must stay put
+HOLD_VTH = 0.5                # V: lv nMOS Vth at L = 0.13 um (the kit's process specification); a hold switch is on from vbh + Vth
 EXPECTED_GAIN = 0.74          # held differential over pin differential: buffer 0.86 x Cs/(Cs + Ctop) 0.862 (LANE_GAIN)
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
@@ -74,6 +79,11 @@ def falls(time, wave, level):
     return t0 + (v0 - level) * (t1 - t0) / (v0 - v1)
 
 
+def rises(time, wave, level):
+    """Times where wave crosses level going up."""
+    return falls(time, -wave, -level)
+
+
 def held(raw, lane, tskip, nsamp, vdd):
     """nsamp held values of a lane (V, differential), read 100 ps before each phi2 fall after tskip."""
     top_p, top_n, phi2 = LANES[lane]
@@ -84,6 +94,45 @@ def held(raw, lane, tskip, nsamp, vdd):
         raise HeldError(f"lane {lane.upper()}: {len(edges)} phi2 falls after {tskip * 1e9:g} ns, not {nsamp}: the lane is not switching")
     reads = edges[:nsamp] - READ_BEFORE_FALL
     return reads, np.interp(reads, time, raw[top_p] - raw[top_n])
+
+
+def hold_starts(raw, lane, vdd):
+    """Times at which the lane's hold switches are both on: the later of their gates rising through
+    vbh + HOLD_VTH, for each hold phase; None where the bench saved no hold-switch gate."""
+    gates = [f"v(xdut.xchain.xlanes.x{lane}_xh{side}_g)" for side in "pn"]
+    names = set(raw.names)
+    if not all(gate in names for gate in gates) or "v(xdut.xchain.xlanes.vbh)" not in names:
+        return None
+    time, vbh = raw.time, raw["v(xdut.xchain.xlanes.vbh)"]
+    phase = rises(time, raw[LANES[lane][2]], vdd / 2)
+    on = []
+    for start in phase:
+        later = time >= start
+        crossings = []
+        for gate in gates:
+            above = np.nonzero(later & (raw[gate] > vbh + HOLD_VTH))[0]
+            if not len(above):
+                break
+            crossings.append(time[above[0]])
+        if len(crossings) == 2:
+            on.append(max(crossings))
+    return np.array(on)
+
+
+def hold_move(raw, lane, reads, starts, after=HOLD_FROM):
+    """Largest change of a lane's held difference (V) from after past its hold's start to each read."""
+    time, wave = raw.time, raw[LANES[lane][0]] - raw[LANES[lane][1]]
+    worst = 0.0
+    for read in reads:
+        before = starts[starts < read]
+        if not len(before) or read - before[-1] < after:
+            raise HeldError(f"lane {lane.upper()}: the hold before the read at {read * 1e9:.3f} ns starts less than "
+                            f"{after * 1e9:g} ns before it")
+        start = before[-1] + after
+        inside = (time > start) & (time < read)
+        window = np.concatenate(([np.interp(start, time, wave)], wave[inside]))
+        worst = max(worst, np.abs(window - np.interp(read, time, wave)).max())
+    return worst
 
 
 def _chain(folder, name="chain.raw"):
@@ -108,7 +157,7 @@ def sfdr(folder, lanes="ab"):
         raise HeldError(f"fin = {fin:g} Hz is not coherent: {fin * tclk * nsamp:g} cycles in {nsamp:g} samples")
     figures, worst = {}, None
     for lane in lanes:
-        _, values = held(raw, lane, tskip, int(nsamp), vdd)
+        reads, values = held(raw, lane, tskip, int(nsamp), vdd)
         result = spectrum.sfdr(values, k=spectrum.alias_bin(1, k, int(nsamp)))
         gain = result.amplitude / (2 * amp)
         level = 20 * np.log10(gain / EXPECTED_GAIN)
@@ -118,7 +167,15 @@ def sfdr(folder, lanes="ab"):
             raise HeldError(f"lane {lane.upper()}: held fundamental {result.amplitude * 1e3:.2f} mV is {level:+.2f} dB from "
                             f"the expected {EXPECTED_GAIN:g} x {2 * amp * 1e3:.1f} mV (anchor +/-{ANCHOR_DB:g} dB)")
         worst = result.sfdr_dBc if worst is None else min(worst, result.sfdr_dBc)
+        phase = rises(raw.time, raw[LANES[lane][2]], vdd / 2)
+        figures[f"hold_move_phi2_{lane}_mV"] = hold_move(raw, lane, reads, phase) * 1e3
+        switches = hold_starts(raw, lane, vdd)
+        if switches is not None:
+            figures[f"hold_move_{lane}_mV"] = hold_move(raw, lane, reads, switches) * 1e3
     figures["sfdr_dBc"] = worst
+    figures["hold_move_phi2_mV"] = max(figures[f"hold_move_phi2_{lane}_mV"] for lane in lanes)
+    if all(f"hold_move_{lane}_mV" in figures for lane in lanes):
+        figures["hold_move_mV"] = max(figures[f"hold_move_{lane}_mV"] for lane in lanes)
     return figures
 
 
