@@ -509,6 +509,11 @@ M5_B = {"p": EDGE - 21.0, "n": EDGE - 23.5}
 M5_VSS = EDGE - 18.75
 DROP = {"n": 4.1, "p": 8.2}       # |x| of the drops, 2 um clear of a 2.1 um TopMetal2 shield on the axis
 TAB = 3.3                         # the lower units' tabs, out from their column's centre
+# n's Metal5 line run on past its tab (um), under the grounded TopMetal1. The other lane's switching moves the
+# held plates' common level, which an unequal load on p and n turns into a kick (-0.066 mV for each fF added to n);
+# these lengths centre each lane's kick on zero.
+TRIM = {"A": 8.4, "B": 18.7}
+CROSS = {"bn": 59.5, "bp": 32.0, "width": 5.2}   # bn's Metal5 over inp, bp's under inn's TopMetal1 (lengths); bp's plate inward
 
 
 def vss_fill(cell, layer, region, signal, space, width):
@@ -632,6 +637,9 @@ def array(top):
             # Metal5 under the band to the lower quadrant's tab, TopVia1 up, a TopMetal1 tab up to its inner unit
             x_tab = x_lower - d * TAB
             rect(top, "M5", min(x_drop, x_tab) - 1.0, y_metal5 - 1.0, max(x_drop, x_tab) + 1.0, y_metal5 + 1.0)
+            if pol == "n":
+                # n's line on past its tab, under the grounded TopMetal1: see TRIM
+                rect(top, "M5", x_tab, y_metal5 - 1.0, x_tab - d * TRIM[lane], y_metal5 + 1.0)
             tv1(x_tab, y_metal5)
             tm("TM1", x_tab - 1.05, -half_y, x_tab + 1.05, y_metal5 + 1.05)
             levels[lane + pol] = y_line
@@ -752,6 +760,19 @@ def th_lanes():
                         via(top, "M4", X(BUS_X[net]), lo + 0.8, n=3)
                 for y in ys:
                     via(top, "M4", X(BUS_X[net]), y, n=2)
+        # each bottom plate coupled alike to both inputs: the input switches couple bp to inp and bn to inn, so bn's
+        # Metal5 widens over inp's bus, and bp's widens inward under a TopMetal1 plate of inn, above bn's Metal5 so
+        # that inn's jog to its bus passes over no bn
+        y_bn = min(taps["inp"]) + 1.0
+        rect(top, "M5", X(BUS_X["bn"]), y_bn, X(BUS_X["inp"] + BUS_W["inp"] / 2), y_bn + CROSS["bn"])
+        y_bp = max(taps["bn"]) + 3.0
+        x_in, x_out = X(BUS_X["bp"] - CROSS["width"]), X(BUS_X["bp"] + 0.6)
+        rect(top, "M5", x_in, y_bp, X(BUS_X["bp"]), y_bp + CROSS["bp"])
+        rect(top, "TM1", x_in, y_bp, x_out, y_bp + CROSS["bp"])
+        xi = X(BUS_X["inn"])
+        rect(top, "TM1", x_out, y_bp + CROSS["bp"] - 1.64, xi + d * 0.82, y_bp + CROSS["bp"])
+        via(top, "M4", xi, y_bp + CROSS["bp"] - 0.82, n=2)
+        topvia1(top, xi, y_bp + CROSS["bp"] - 0.82)
     # rails, each to its outermost bus
     for net, yr, w in rails:
         xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
