@@ -512,7 +512,7 @@ TAB = 3.3                         # the lower units' tabs, out from their column
 # n's Metal5 line run on past its tab (um), under the grounded TopMetal1. The other lane's switching moves the
 # held plates' common level, which an unequal load on p and n turns into a kick (-0.066 mV for each fF added to n);
 # these lengths centre each lane's kick on zero.
-TRIM = {"A": 8.4, "B": 18.7}
+TRIM = {"A": 14.4, "B": 18.7, "B_vss": 14.8}
 CROSS = {"bn": 59.5, "bp": 32.0, "width": 5.2}   # bn's Metal5 over inp, bp's under inn's TopMetal1 (lengths); bp's plate inward
 
 
@@ -647,6 +647,9 @@ def array(top):
     w = DROP["p"] + 3.0
     rect(top, "M5", -w, M5_VSS - 0.5, w, M5_VSS + 0.5)
     topvia1(top, 0.0, M5_VSS)
+    # lane B's n line has no grounded neighbour as lane A's has: a grounded Metal5 line below it, out of the ring
+    y = M5_B["n"] - 2.25
+    rect(top, "M5", -(cx - 2.5), y - 0.5, -TRIM["B_vss"], y + 0.5)
     # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
     reg1 = [(-0.83, -cy, 0.83, cy),                                   # the vertical axis
             (-(cx + 3.0), -(EDGE - 2.5), cx + 3.0, EDGE - 2.5)]         # the band
