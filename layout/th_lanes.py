@@ -509,9 +509,9 @@ M5_B = {"p": EDGE - 21.0, "n": EDGE - 23.5}
 M5_VSS = EDGE - 18.75
 DROP = {"n": 4.1, "p": 8.2}       # |x| of the drops, 2 um clear of a 2.1 um TopMetal2 shield on the axis
 TAB = 3.3                         # the lower units' tabs, out from their column's centre
-# n's Metal5 line run on past its tab (um), under the grounded TopMetal1. The other lane's switching moves the
-# held plates' common level, which an unequal load on p and n turns into a kick (-0.066 mV for each fF added to n);
-# these lengths centre each lane's kick on zero.
+# n's Metal5 line run on past its tab (um), under the grounded TopMetal1, and where lane B's grounded line below its
+# n line ends (|x|). The held plates' common level moves (vbh recovering in hold, and lower with the other lane
+# switching), and an unequal load on p and n turns that into a differential step: these even the load.
 TRIM = {"A": 14.4, "B": 18.7, "B_vss": 14.8}
 CROSS = {"bn": 59.5, "bp": 32.0, "width": 5.2}   # bn's Metal5 over inp, bp's under inn's TopMetal1 (lengths); bp's plate inward
 

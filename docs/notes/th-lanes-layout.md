@@ -57,6 +57,11 @@ from Magic's extractions; `python3 layout/mirror_xor.py [GDS]` the mirrored XOR 
   switches down to the Metal5 buses above the array, and again beside the array between the buses above and
   below it (bp's lower piece from above the higher of the lane's two buses below the array, so both lanes
   reach it through the same vias). The phase buses of the two lanes are mirror images.
+- Each bottom plate couples alike to both inputs: the input switches couple bp to inp and bn to inn, so bn's
+  Metal5 doubling widens over inp's bus above the lowest input switch, and bp's Metal5 widens inward above
+  bn's highest tap under a TopMetal1 plate of inn, which jogs onto inn's bus (CROSS). Each lane's n Metal5
+  line in the band runs on past its tab, and a grounded Metal5 line lies below lane B's n line (TRIM), so
+  that p and n carry like loads (F6, third round).
 - Rails at the top, from the lanes up: vss, vdd, vcm, vss, inp, inn, vss (inp and inn 2 um wide, a
   shielded pair, each only as long as its outermost bus); inn's bus reaches as low as inp's, so the two
   carry the same wire. vbh leaves the vbh block on the axis (Metal4 up, a Metal5 strap out to both lanes
@@ -71,6 +76,8 @@ same GDS (`signoff extract` with a private configuration equal to signoff/lanes.
 each MIM unit's plate, or from the port's label to the switches' fingers.
 Second round (the band on the horizontal axis and the cut rows, layout/th_lanes.py of this note's
 commit): the same commands, marked "second round" below; its before is the first round's after.
+Third round (the kick's cause, F1's couplings made alike, the top plates' p and n loads evened): the same
+commands, marked "third round"; its before is the second round's after (1141257).
 
 ### F1: the bottom plates and the inputs
 - Couplings, each lane alike (`lanes_figures.py`, C extraction), before and after: C(bp, inp) 24.83 and
@@ -83,6 +90,24 @@ commit): the same commands, marked "second round" below; its before is the first
   from the other input.
 - Not run: the chain figure the review asks for (the held difference from phi2 + 0.3 ns to the read at
   every corner).
+- Third round: bn's Metal5 doubling widened over inp's Metal4 bus for 59.5 um (from 1 um above inp's lowest
+  tap), and bp's Metal5 widened 5.2 um inward for 32 um above bn's highest tap, under a TopMetal1 plate of inn
+  with a jog onto inn's bus (above bn's Metal5, so the jog passes over no bn). C extraction, each lane alike,
+  before and after: C(bp, inp) 8.63 and 8.65 fF, C(bp, inn) 0.78 and 9.44, C(bn, inp) 0.60 and 8.24, C(bn,
+  inn) 8.69 and 9.56; the differential sum 15.94 fF before, 0.53 after. Cost: inp's wiring 164.9 to 180.9 fF,
+  inn's 166.3 to 192.9 fF.
+- Third round, hold_move_mV (sfdr240's, from 0.3 ns after both hold switches are on to the read), `signoff
+  sim signoff/ullage.toml sfdr240 --corner ff_hot`: 0.153 mV on the first round's layout (the project's main);
+  with the couplings made alike (`--out build/dev/sfdr240_ff3`) 0.101 (A) and 0.108 mV (B), row hold_steady
+  (at most 0.1) still missed. Fitting each hold's move to a constant plus the input's slope there: the slope's
+  part fell to 28-32 uV per V/ns of pin slope (at most 0.034 mV at 240 MHz), and a constant -0.059 (A) and
+  -0.069 mV (B) was left. It is vbh: vbh rises some 19 mV through every hold window (it recovers from the
+  bottom plates' arrival), the held plates' common level follows by 17.3 mV, and their difference by -0.34 %
+  (A) and -0.40 % (B) of that, since the p plates carry more load than the n plates (F6, third round). With
+  the loads evened (F6, third round; `--out build/dev/sfdr240_ff4`): -0.20 % and -0.17 %, constant -0.035
+  and -0.030 mV, hold_move_mV 0.075 (A) and 0.068 mV (B), met at ff_hot. sfdr 76.07 dBc, gain_a 0.6369,
+  gain_b 0.6354.
+- Not run: hold_move_mV at the other corners (ss_cold read 0.106 mV on the first round's layout).
 
 ### F2: the sampling loop's resistance
 - RC extraction, from the switch's fingers to each MIM unit: top switch 26.4-40.7 ohm before, 8.4-16.3
@@ -139,6 +164,10 @@ commit): the same commands, marked "second round" below; its before is the first
   the vertical axis at 24 um, hence 28 um; lane B's TopVia2 pairs above its TopVia1 (island over lane A's
   Metal5 lines) gave np 0.325 fF; the band's TopMetal1 fill stopped below the TopMetal2 lines gave pp
   0.127 fF (1 fF less on each plate), so the fill stays under them.
+- Third round: top plate to top plate pp 0.089, nn 0.007, pn 0.001, np 0.046 fF. Mirrored XOR, whole region
+  and above the ring's lower edge: Metal5 501.6 and 225.6 um2 (417.2 and 141.2 before: the n lines' trims
+  and lane B's grounded line differ by lane; the bottom plates' couplings to the inputs are mirrored), the
+  other layers unchanged.
 
 ### F4: the top-plate load
 - Top-plate wiring capacitance (C extraction): 57.0-57.3 fF before, 50.7-52.7 after. Of topa_p's: vcm
@@ -161,6 +190,12 @@ commit): the same commands, marked "second round" below; its before is the first
 - Second round, lanebw's held gain (`signoff run signoff/lanes.toml -j 2`), lane A / lane B: 0.8747 /
   0.8746 (tt), 0.8832 / 0.8833 (ss_cold), 0.8837 / 0.8837 (ss_hot), 0.8639 / 0.8639 (ff_hot); 0.865,
   0.874, 0.874, 0.853 before.
+- Third round (C extraction), wiring total and p-n coupling: topa_p 45.20 and topa_n 44.29 fF (pn 11.27),
+  topb_p 46.01 and topb_n 45.41 fF (pn 11.61); second round 44.04 / 40.92 (9.57), 44.50 / 40.22 (9.86).
+  lanebw's held gain (`signoff run signoff/lanes.toml -j 2`), lane A / lane B: 0.8686 / 0.8667 (tt),
+  0.8776 / 0.8759 (ss_cold), 0.8781 / 0.8765 (ss_hot), 0.8574 / 0.8553 (ff_hot). Lane B's differential load
+  is some 1.3 fF above lane A's, so the lanes' gains now differ by 0.2 % (0.01 % in the second round); the
+  chain corrects gain, but this is a step back; open: the same added load on lane A's plates.
 
 ### F5: the phase buses
 - Every bus runs from its first tap to its last; vdd runs between phi1eb and phi1e. C extraction, before
@@ -200,6 +235,30 @@ commit): the same commands, marked "second round" below; its before is the first
   0.01 fF; xa_bn to xb_bn rose from 4.82 to 6.63 fF, vcm's wire fell from 147.5 to 130.9 fF and vbh's
   from 128.6 to 115.6 fF, and each top plate carries some 7 fF less. Cause not found; open, and a
   reason not to take this layout into the chain until kick passes again.
+- Third round, the cause: the held plates' p and n loads. Read signed and per sample (a lane's held value in
+  xdut minus the reference chain's, with measure.held's held() on the runs' raw files), the DC cases follow
+  K0 + K1 x held, K1 some 0.08 % in both rounds, K0 -0.06 (A) and -0.10 mV (B) in the first round and +0.11
+  and +0.20 mV in the second. The held plates' common level is 33-35 mV lower in xdut than in the reference
+  chains at every read, in both rounds (the other lane's switching keeps vbh lower), and an unequal load on
+  p and n turns a common-level step into a differential one. Each top plate's load other than its partner
+  (C extraction, wiring total less the p-n coupling), p less n: first round 1.64 (A) and 1.78 fF (B), second
+  3.12 and 4.28 fF (the lines in the band: p's TopMetal2 line lies over the grounded TopMetal1 fill across
+  its width, n's over 1 um of its 3). Check: short runs of the second round's kick deck (dc_pos, two samples,
+  36 ns; ngspice on copies of its run folder with a capacitor to vss added on topa_n / topb_n in the th_lanes
+  netlist; not committed): 0.8 and 2.0 fF moved the lane's kick by -0.053 and -0.133 mV, -0.066 mV a fF,
+  and each lane's only by its own plates.
+- Third round, fix (layout/th_lanes.py TRIM): each lane's n Metal5 line in the band runs on past its tab
+  under the grounded TopMetal1 (lane A 14.4 um, lane B 18.7), and lane B's n line, which had no grounded
+  neighbour (lane A's has the grounded Metal5 line between the lanes), gets a grounded Metal5 line below it
+  from the ring to 14.8 um from the axis. p less n, as above: 0.91 (A) and 0.60 fF (B). Kick at ff_hot
+  (`signoff sim signoff/ullage.toml kick --corner ff_hot --out build/dev/kick_ff4`): 0.331 mV, row kickback
+  met (limit 0.4); kick_dc_pos 0.269 (A) and 0.283 (B), kick_dc_neg 0.197 and 0.197, kick_tone 0.331 and
+  0.253 mV. An earlier cut (lane A's n line 8.4 um on, lane B's 18.7, no grounded line; p less n 1.67 and
+  1.48 fF; `--out build/dev/kick_ff3`) read 0.330 mV (dc_pos 0.219 / 0.203, dc_neg 0.243 / 0.270, tone 0.284
+  / 0.330), but hold_move_mV 0.108 (F1, third round); the loads were evened further for it.
+- The common-level step itself (vbh lower with the other lane switching; 34 mV at the read) is not changed
+  here; what remains of the kick, K1's 0.08 % of the held value, is likely the same step through the top
+  switches' junctions (not analysed).
 
 ### The lanes run and the lane bench
 - `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec). lane_bandwidth
@@ -215,6 +274,15 @@ commit): the same commands, marked "second round" below; its before is the first
 - Second round, lane bench at tt (`--out build/dev/lane_tt2`): ron_bottom 17.94 ohm, ron_top 20.10,
   ron_hold 40.43, tau_track 31.51 ps, hold_settle 0.0019 mV; rows ron_bottom, ron_top and hold_settle
   met.
+- Third round, `signoff run signoff/lanes.toml -j 2`: SIGNOFF PASS (drc, lvs, pex, lock, spec; spec 381 s).
+  lane_bandwidth, lane A / lane B: tt 3.169 / 3.173 GHz, ss_cold 2.822 / 2.825, ss_hot 2.649 / 2.651,
+  ff_hot 3.393 / 3.398; the row is the worst, 2.649 GHz (at least 1); 2.6-2.8 % below the second round (the
+  inputs' added coupling and the top plates' added load). Area 1.138e5 um2 (unchanged). RC extraction: top
+  switch to units 3.5-7.4 ohm, bottom switches to units 7.6-14.4 ohm (unchanged).
+- Third round, clock rows (`signoff sim signoff/ullage.toml clk --corner ff_hot --out build/dev/clk_ff4`),
+  every row met: sample_order 45.99 ps, nonoverlap 53.24 ps (margin 3.24 ps to 50), switch_nonoverlap
+  215.4 ps, bottom_after_sample 65.9 ps, bottom_after_hold 135.0 ps, track_window 1.826 ns. Not run: ss_hot.
+- Not run in the third round: the lane bench.
 
 ### The planted fault, re-cut
 - tests/faults/lanes_phi1eb_loaded.patch now adds its 40 x 73 um Metal4 plate over a grounded Metal3
@@ -231,6 +299,7 @@ commit): the same commands, marked "second round" below; its before is the first
   signoff/ullage.toml skew --corner tt --samples 0 --out build/dev/skewf` there: nominal skew 16.65 ps
   (lane A's delay 115.2 ps, lane B's 98.6), row lane_skew_nominal (at most 2.36 ps) missed; on the clean
   tree (`--out build/dev/skew_clean2`): 0.047 ps, met.
+- Third round: the patch applies unchanged (`git apply --check`); not re-run.
 
 ## Lane-to-lane coupling of the top plates (fixed)
 - Seen: with the chain on the extracted lanes, `signoff sim signoff/ullage.toml kick --corner tt` gave
