@@ -79,11 +79,35 @@ def topvia1(cell, x, y, n=1):
     rect(cell, "TM1", x - e, y - e, x + e, y + e)
 
 
-def topvia2(cell, x, y):
-    """TopMetal1 pad, TopVia2, TopMetal2 pad."""
-    rect(cell, "TV2", x - 0.45, y - 0.45, x + 0.45, y + 0.45)
-    rect(cell, "TM1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
-    rect(cell, "TM2", x - 1.05, y - 1.05, x + 1.05, y + 1.05)
+CUTS = {"Via3": (0.19, 0.41, 0.05), "Via4": (0.19, 0.41, 0.05), "TV1": (0.42, 0.84, 0.42), "TV2": (0.9, 1.96, 0.5)}
+
+
+def cut_array(cell, cut, x0, x1, y0, y1):
+    """As many cuts as fit in the box (x0, y0, x1, y1) with their enclosure; the metals are drawn apart."""
+    s, p, e = CUTS[cut]
+    nx = int((abs(x1 - x0) - 2 * e - s) // p) + 1
+    ny = int((abs(y1 - y0) - 2 * e - s) // p) + 1
+    cx0 = (x0 + x1) / 2 - (nx - 1) * p / 2
+    cy0 = (y0 + y1) / 2 - (ny - 1) * p / 2
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = cx0 + i * p, cy0 + j * p
+            rect(cell, cut, cx - s / 2, cy - s / 2, cx + s / 2, cy + s / 2)
+
+
+def topvia2(cell, x, y, nx=1, ny=1):
+    """TopMetal1 pad, nx x ny TopVia2 (TV2.a 0.9, TV2.b 1.06, TV2.c and .d 0.5), TopMetal2 pad; returns the pads'
+    half sizes."""
+    sx, sy = 0.9 + (nx - 1) * 1.96, 0.9 + (ny - 1) * 1.96
+    for i in range(nx):
+        for j in range(ny):
+            cx, cy = x - sx / 2 + 0.45 + i * 1.96, y - sy / 2 + 0.45 + j * 1.96
+            rect(cell, "TV2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
+    e1 = (max(1.0, sx / 2 + 0.5), max(1.0, sy / 2 + 0.5))
+    e2 = (max(1.05, sx / 2 + 0.5), max(1.05, sy / 2 + 0.5))
+    rect(cell, "TM1", x - e1[0], y - e1[1], x + e1[0], y + e1[1])
+    rect(cell, "TM2", x - e2[0], y - e2[1], x + e2[0], y + e2[1])
+    return e1, e2
 
 
 # kit PCells, one at a time
@@ -429,7 +453,7 @@ def vbh_block():
 
 
 # top: lanes, array, vbh, rails
-XL = 57.0           # a lane's inner edge from the array's axis (Vn, 53.1 um out, stays clear of the lane's tracks)
+XL = 57.0           # a lane's inner edge from the array's axis
 # lane Metal4 buses from the array outward (net, width): vss between the plates' and the inputs' buses, and
 # between the inputs and the rest; vdd between phi1eb and phi1e, which move opposite ways at the sampling edge
 BUSES = [("topp", 1.6), ("topn", 1.6), ("vss", 0.8), ("bp", 1.6), ("bn", 1.6), ("vss", 0.8), ("inp", 1.6),
@@ -461,20 +485,35 @@ def port_reach():
 
 
 # sampling-capacitor array
-P = 13.0          # unit pitch (um), but for PC across the array's two axes
-PC = 18.82        # the pitch across the axes: a grounded TopMetal1 shield 1.66 wide in the middle, 4.17 um from the
-                  # top plates on either side, about as far as the outer units are from the dummies' plates (4.18)
+P = 13.0          # unit pitch (um), but across the array's two axes
+PC = 28.0         # the pitch across the vertical axis: a grounded TopMetal1 shield 1.66 wide in the middle
 UNIT = "9.07u"    # 4 units of 9.07 um square = 0.4994 pF (cap_carea 1.5 fF/um2, 40 aF/um): one 0.5 pF capacitor
 PLATE = 4.41      # half the PCell's TopMetal1 top plate (0.125 inside the MIM)
+EDGE = 14.0       # half the band on the horizontal axis, from its centre to the inner rows' top plates
+PB = 2 * (EDGE + PLATE)     # the pitch across the horizontal axis
 # 4 x 4 core, rows from the top: lane A in the upper-left and lower-right quadrants, lane B (its mirror about the
 # vertical axis) in the other two; in each quadrant a column of two units is one capacitor, p in the outer columns,
 # n in the inner ones. Every capacitor's four units have their centroid at the array's centre, every unit has vss
-# (dummy or shield) on as many sides, and lane A's units face lane B's only across the array's two axes, where
-# the grounded shields run.
+# (dummy or shield) on as many sides, and lane A's units face lane B's only across the array's two axes.
 CORE = [["Ap", "An", "Bn", "Bp"],
         ["Ap", "An", "Bn", "Bp"],
         ["Bp", "Bn", "An", "Ap"],
         ["Bp", "Bn", "An", "Ap"]]
+# the band on the horizontal axis (y from its centre; lane A's x, lane B's mirrored): each lane's TopMetal2 lines
+# run out to its top switches over its upper quadrant; beside the vertical axis they drop to Metal5 and go on under
+# the grounded TopMetal1 to the lower quadrant. Lane A's Metal5 lines lie above lane B's, a grounded Metal5 line
+# between them, so every crossing of the two lanes has TopMetal1 on vss between them.
+BAND = {"n": EDGE - 2.0, "p": EDGE - 7.0}           # TopMetal2 lines, 3 um wide
+M5_A = {"p": EDGE - 14.0, "n": EDGE - 16.5}         # Metal5 lines, 2 um wide
+M5_B = {"p": EDGE - 21.0, "n": EDGE - 23.5}
+M5_VSS = EDGE - 18.75
+DROP = {"n": 4.1, "p": 8.2}       # |x| of the drops, 2 um clear of a 2.1 um TopMetal2 shield on the axis
+TAB = 3.3                         # the lower units' tabs, out from their column's centre
+# n's Metal5 line run on past its tab (um), under the grounded TopMetal1, and where lane B's grounded line below its
+# n line ends (|x|). The held plates' common level moves (vbh recovering in hold, and lower with the other lane
+# switching), and an unequal load on p and n turns that into a differential step: these even the load.
+TRIM = {"A": 14.4, "B": 18.7, "B_vss": 14.8}
+CROSS = {"bn": 59.5, "bp": 32.0, "width": 5.2}   # bn's Metal5 over inp, bp's under inn's TopMetal1 (lengths); bp's plate inward
 
 
 def vss_fill(cell, layer, region, signal, space, width):
@@ -494,43 +533,30 @@ def array(top):
     """16 units and 20 dummies (6 x 6, centred on the origin), their lines and buses out to both lanes.
 
     Each quadrant column (one capacitor) has a TopMetal2 line over its top plates and a Metal4 line under its
-    bottom plates, running out of the array: up from the upper quadrants, down from the lower ones. Below the
-    array the lanes' buses cross once: lane A's on TopMetal2, lane B's under them on Metal5 with a grounded
-    TopMetal1 plate between; lane A's far columns hop through TopMetal1 so both lanes pass the same number of
-    vias. TopMetal2 lines beside the array (Vp, Vn) join each lane's buses above and below it. Returns the
-    levels where the lanes meet the array (top plates at Tp and Tn, bottom-plate buses) and the ring's edge."""
+    bottom plates. The bottom plates' lines run out of the array (up from the upper quadrants, down from the lower
+    ones) to Metal5 buses and the lanes' bp / bn buses. The top plates join in the band on the horizontal axis
+    (BAND, M5_A, M5_B) and leave it sideways, lane A's to the left and lane B's to the right, where the top
+    switches sit. Returns the levels where the lanes meet the array (top plates at Tp and Tn, bottom-plate buses)
+    and the ring's edge."""
     cap = pcell("cmim", w=UNIT, l=UNIT)
     half = 9.07 / 2
-    a = PC / 2
-    xs = [-(a + 2 * P), -(a + P), -a, a, a + P, a + 2 * P]
-    ys = [-x for x in xs]
-    c = a + 2 * P                        # the ring's centre line
-    ring = c + half + 0.6                # outer edge of the ring's Metal5
-    R, xin = ring, a                     # xin: the inner columns' lines
-    # levels (y): the top-plate buses above the array; below it, before (B1) and after (B2) the crossing, and
-    # lane B's Metal5 under it (Mid); the bottom-plate Metal5 buses above (both lanes) and below (lane B's
-    # nearer). A lane's p and n buses are 7 um apart above and below, so its Vp and Vn are of one length.
-    yT = {"p": R + 7.0, "n": R + 14.0}
-    yB1 = {"p": -(R + 15.0), "n": -(R + 19.0)}
-    yMid = {"p": -(R + 23.64), "n": -(R + 26.14)}
-    yB2 = {"n": -(R + 32.0), "p": -(R + 39.0)}
-    yTn = -(R + 11.5)                               # where Tn meets its top plate (Tp: at yT["p"])
+    half_x, half_y = PC / 2, PB / 2
+    xs = [-(half_x + 2 * P), -(half_x + P), -half_x, half_x, half_x + P, half_x + 2 * P]
+    ys = [half_y + 2 * P, half_y + P, half_y, -half_y, -(half_y + P), -(half_y + 2 * P)]
+    cx, cy = half_x + 2 * P, half_y + 2 * P      # the ring's centre lines
+    R = cy + half + 0.6                  # upper edge of the ring's Metal5
     botT = {"p": R + 1.75, "n": R + 4.0}            # bottom-plate Metal5 buses, 2 um wide
     botB = {"B": {"p": -(R + 1.75), "n": -(R + 4.0)}, "A": {"n": -(R + 6.25), "p": -(R + 8.5)}}
-    xV = {"p": R + 2.5, "n": R + 12.6}              # |x| of the lane's Vp, Vn (TopMetal2), 8 um apart
-    dropA = xin - 4.9                               # lane A's p drop, left of its n line (at xin, on down itself)
-    sB = {"p": -2.5, "n": -5.0}                     # lane B's TopVia1 down to Metal5, left of the crossing
-    xB = {"p": xin + 11.0, "n": xin + 7.0}          # and back up to TopMetal1, right of it
     sig1, sig2 = [], []                             # signal TopMetal1 / TopMetal2, which the fill keeps clear of
 
     def tm(layer, x0, y0, x1, y1):
         rect(top, layer, x0, y0, x1, y1)
         (sig1 if layer == "TM1" else sig2).append((min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
 
-    def tv2(x, y):
-        topvia2(top, x, y)
-        sig1.append((x - 1.0, y - 1.0, x + 1.0, y + 1.0))
-        sig2.append((x - 1.05, y - 1.05, x + 1.05, y + 1.05))
+    def tv2(x, y, nx=1, ny=1):
+        e1, e2 = topvia2(top, x, y, nx, ny)
+        sig1.append((x - e1[0], y - e1[1], x + e1[0], y + e1[1]))
+        sig2.append((x - e2[0], y - e2[1], x + e2[0], y + e2[1]))
 
     def tv1(x, y, n=2):
         topvia1(top, x, y, n=n)
@@ -546,7 +572,7 @@ def array(top):
                 continue
             net = CORE[j - 1][i - 1]
             sig1.append((x - PLATE, y - PLATE, x + PLATE, y + PLATE))
-            tv2(x, y)
+            tv2(x, y, 2, 2)
             for dy in (-1.5, 1.5):
                 via(top, "M4", x, y + dy, n=3)
             cols.setdefault((net[0], net[1]), {}).setdefault("up" if j <= 2 else "down", (x, []))[1].append(y)
@@ -573,104 +599,97 @@ def array(top):
             xe = (-1 if lane == "A" else 1) * (XL + BUS_X["b" + pol])
             rect(top, "M5", min(x, xe) - 1.0, ybb - 1.0, max(x, xe) + 1.0, ybb + 1.0)
             via(top, "M4", xe, ybb, n=3)
-    # top plates: a TopMetal2 line up each column to its bus above / before the crossing (lane A's n on past it)
+    # top plates: a TopMetal2 line over each column's two units
     for (lane, pol), ends in cols.items():
         for end, (x, yu) in ends.items():
-            if end == "up":
-                yb = yT[pol]
-            else:
-                yb = yB2[pol] if (lane, pol) == ("A", "n") else yB1[pol]
-            if (lane, end) == ("A", "down"):
-                # TopMetal1 hop: two TopVia2 against lane B's two TopVia1 at the crossing, so both lanes
-                # reach their far units through the same resistance and capacitance
-                hop = (-(R + 2.5), -(R + 6.8))
-                tm("TM2", x - 1.05, hop[0] - 1.05, x + 1.05, max(yu) + 1.05)
-                tm("TM1", x - 1.0, hop[1] - 1.0, x + 1.0, hop[0] + 1.0)
-                tv2(x, hop[0])
-                tv2(x, hop[1])
-                tm("TM2", x - 1.05, yb - 1.05, x + 1.05, hop[1] + 1.05)
-            else:
-                tm("TM2", x - 1.05, min(yu + [yb]) - 1.05, x + 1.05, max(yu + [yb]) + 1.05)
-            tv2(x, yb)
+            tm("TM2", x - 1.93, min(yu) - 1.93, x + 1.93, max(yu) + 1.93)
+    levels = {}
     for lane, d in (("A", -1), ("B", 1)):
-        xp = d * (XL + BUS_X["topp"])             # the lane's topp / topn Metal4 bus
-        xn = d * (XL + BUS_X["topn"])
-        for pol in "pn":
-            xu = cols[(lane, pol)]["up"][0]
-            xo = xp if pol == "p" else d * xV["n"]      # above: to Vp and on to topp; to Vn
-            tm("TM1", min(xu, xo) - 1.0, yT[pol] - 1.0, max(xu, xo) + 1.0, yT[pol] + 1.0)
-            xi = {("A", "p"): dropA, ("A", "n"): xin, ("B", "p"): xB["p"], ("B", "n"): xB["n"]}[(lane, pol)]
-            xo = d * xV[pol]                            # after the crossing: to Vp, Vn
-            tm("TM1", min(xi, xo) - 1.0, yB2[pol] - 1.0, max(xi, xo) + 1.0, yB2[pol] + 1.0)
-            xv = d * xV[pol]
-            tm("TM2", xv - 1.05, yB2[pol] - 1.05, xv + 1.05, yT[pol] + 1.05)
-            tv2(xv, yT[pol])
-            tv2(xv, yB2[pol])
-        # Vn out to the lane's topn bus where Tn hangs, just below the bottom-plate buses
-        tm("TM1", min(xn, d * xV["n"]) - 1.0, yTn - 1.0, max(xn, d * xV["n"]) + 1.0, yTn + 1.0)
-        tv2(d * xV["n"], yTn)
-        for x, y in ((xp, yT["p"]), (xn, yTn)):
-            topvia1(top, x, y, n=2)
-            via(top, "M4", x, y, n=3)
-    # below the array, before the crossing: lane A's p bus to its drop; lane B's buses to their TopVia1
-    xa = cols[("A", "p")]["down"][0]
-    tm("TM1", dropA - 1.0, yB1["p"] - 1.0, xa + 1.0, yB1["p"] + 1.0)
-    tv2(dropA, yB1["p"])
-    tm("TM2", dropA - 1.05, yB2["p"] - 1.05, dropA + 1.05, yB1["p"] + 1.05)
-    tv2(dropA, yB2["p"])
-    for pol in "pn":
-        xb = cols[("B", pol)]["down"][0]
-        tm("TM1", min(xb, sB[pol]) - 1.0, yB1[pol] - 1.0, max(xb, sB[pol]) + 1.05, yB1[pol] + 1.05)
-        # the crossing: Metal5 down at sB, across under lane A's drops at yMid, up at xB
-        tv1(sB[pol], yB1[pol])
-        tv1(xB[pol], yB2[pol])
-        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, sB[pol] + 0.6, yB1[pol])
-        rect(top, "M5", sB[pol] - 0.6, yMid[pol] - 0.6, xB[pol] + 0.6, yMid[pol] + 0.6)
-        rect(top, "M5", xB[pol] - 0.6, yB2[pol], xB[pol] + 0.6, yMid[pol] + 0.6)
+        metal5 = M5_A if lane == "A" else M5_B
+        for pol in "np":
+            x_upper = cols[(lane, pol)]["up"][0]        # upper quadrant's column, the lane's side
+            x_lower = cols[(lane, pol)]["down"][0]      # lower quadrant's column, the other side
+            y_line, y_metal5, x_drop = BAND[pol], metal5[pol], d * DROP[pol]
+            x_bus = d * (XL + BUS_X["top" + pol])       # the lane's topp / topn bus
+            # upper quadrant: a TopMetal1 tab down from the inner unit, TopVia2 onto the band's line
+            tm("TM1", x_upper - 1.93, y_line - 0.95, x_upper + 1.93, half_y)
+            tv2(x_upper, y_line, 2, 1)
+            # the band's line in to the drop and out to the lane, where a stack of cut rows (Via3, Via4, TopVia1,
+            # TopVia2) runs along the top switch's plate track from 3 um inside the lane's edge to its bus
+            x_in, x_out = sorted((d * (XL - 3.0), x_bus + d * 0.8))
+            tm("TM2", min(x_in, x_drop) - 1.05, y_line - 1.5, max(x_out, x_drop) + 1.05, y_line + 1.5)
+            rect(top, "M3", x_in, y_line - 0.5, x_out, y_line + 0.5)
+            rect(top, "M4", x_in, y_line - 1.0, x_out, y_line + 1.0)
+            rect(top, "M5", x_in, y_line - 1.05, x_out, y_line + 1.05)
+            tm("TM1", x_in, y_line - 1.05, x_out, y_line + 1.05)
+            cut_array(top, "Via3", x_in, x_out, y_line - 0.5, y_line + 0.5)
+            cut_array(top, "Via4", x_in, x_out, y_line - 0.6, y_line + 0.6)        # 3 rows (V4.b1)
+            cut_array(top, "TV1", x_in, x_out, y_line - 1.05, y_line + 1.05)
+            cut_array(top, "TV2", x_in, x_out, y_line - 1.05, y_line + 1.05)
+            label(top, "TM1", f"top{lane.lower()}_{pol}", (x_in + x_out) / 2, y_line)
+            # the drop: TopMetal2 down to a TopVia2 pair and TopVia1 onto Metal5; lane B's pair below its TopVia1,
+            # so its island ends below lane A's Metal5 lines and the grounded TopMetal1 covers them
+            y_pair = y_metal5 + (0.93 if lane == "A" else -0.93)
+            tm("TM2", x_drop - 1.05, min(y_pair, y_metal5), x_drop + 1.05, y_line)
+            tv2(x_drop, y_pair, 1, 2)
+            tm("TM1", x_drop - 1.05, min(y_pair - 1.93, y_metal5 - 1.05), x_drop + 1.05, max(y_pair + 1.93, y_metal5 + 1.05))
+            tv1(x_drop, y_metal5)
+            # Metal5 under the band to the lower quadrant's tab, TopVia1 up, a TopMetal1 tab up to its inner unit
+            x_tab = x_lower - d * TAB
+            rect(top, "M5", min(x_drop, x_tab) - 1.0, y_metal5 - 1.0, max(x_drop, x_tab) + 1.0, y_metal5 + 1.0)
+            if pol == "n":
+                # n's line on past its tab, under the grounded TopMetal1: see TRIM
+                rect(top, "M5", x_tab, y_metal5 - 1.0, x_tab - d * TRIM[lane], y_metal5 + 1.0)
+            tv1(x_tab, y_metal5)
+            tm("TM1", x_tab - 1.05, -half_y, x_tab + 1.05, y_metal5 + 1.05)
+            levels[lane + pol] = y_line
+    # grounded Metal5 line between the two lanes' Metal5 lines, tied up to the grounded TopMetal1
+    w = DROP["p"] + 3.0
+    rect(top, "M5", -w, M5_VSS - 0.5, w, M5_VSS + 0.5)
+    topvia1(top, 0.0, M5_VSS)
+    # lane B's n line has no grounded neighbour as lane A's has: a grounded Metal5 line below it, out of the ring
+    y = M5_B["n"] - 2.25
+    rect(top, "M5", -(cx - 2.5), y - 0.5, -TRIM["B_vss"], y + 0.5)
     # grounded fill, joined to the ring; TopVia2 ties the TopMetal2 fill to the TopMetal1 fill
-    g = a - PLATE - 1.64                                                       # 1.64 clear of the ring's plates
-    reg1 = [(-0.83, -c, 0.83, c), (-c, -0.83, c, 0.83),                      # the core's two axes
-            (-g, c, g, yT["n"] + 1.5),                                         # between the lanes' buses above
-            (-g, yMid["n"] - 2.0, g, -c),                                      # between the lanes' buses below
-            (dropA - 3.05, yMid["n"] - 2.0, xB["n"] - 1.05, yMid["p"] + 2.0),      # over the crossing
-            (xin + 1.0, yB2["n"] - 1.0, xB["n"] - 1.05, yMid["n"] - 2.0)]      # between the n buses after it
-    for x in (-(xin + P), -xin, xin, xin + P):                                 # over the bottom-plate buses
-        reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -c))                       # where the lines below cross them
-    reg2 = [(-1.5, yB1["n"] - 1.0, 1.5, yT["n"] + 1.0)]
-    vss_fill(top, "TM1", reg1, sig1, 1.64, 1.64)
+    reg1 = [(-0.83, -cy, 0.83, cy),                                   # the vertical axis
+            (-(cx + 3.0), -(EDGE - 2.5), cx + 3.0, EDGE - 2.5)]         # the band
+    for x in (-(half_x + P), -half_x, half_x, half_x + P):                            # under the grounded Metal5 line's ties
+        reg1.append((x - 3.0, -(R + 11.36), x + 3.0, -cy))
+    vss_fill(top, "TM1", reg1, sig1, 2.0, 1.64)
     # grounded Metal5 line below the bottom-plate buses: lane A's outer bus sees vss as lane B's sees the ring
     rect(top, "M5", -(R + 0.5), -(R + 10.7), R + 0.5, -(R + 9.9))
-    for x in (-(xin + P), -xin, xin, xin + P):
+    for x in (-(half_x + P), -half_x, half_x, half_x + P):
         topvia1(top, x, -(R + 10.3))
-    vss_fill(top, "TM2", reg2, sig2, 2.0, 2.0)
-    for y in (R + 10.0, -(R + 5.0)):
+    vss_fill(top, "TM2", [(-1.5, -(cy + 6.0), 1.5, cy + 6.0)], sig2, 2.0, 2.0)
+    for y in (-(EDGE - 4.0), 0.0, EDGE - 4.0):
         rect(top, "TV2", -0.45, y - 0.45, 0.45, y + 0.45)
-    return {"top_Ap": yT["p"], "top_Bp": yT["p"], "top_An": yTn, "top_Bn": yTn,
-            "bot_bp_top": botT["p"], "bot_bn_top": botT["n"], "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]),
-            "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]), "lowest": yB2["p"] - 1.1}, ring
+    return {"top_Ap": levels["Ap"], "top_An": levels["An"], "bot_bp_top": botT["p"], "bot_bn_top": botT["n"],
+            "bot_bp_bottom": min(botB["A"]["p"], botB["B"]["p"]), "bot_bn_bottom": min(botB["A"]["n"], botB["B"]["n"]),
+            "lowest": -(R + 11.5), "botT": botT, "botB": botB}, R
 
 
 def th_lanes():
     bs, bo, vb = bootstrap_sw(), boost_sw(), vbh_block()
     top = gdstk.Cell("th_lanes")
     bus, ring = array(top)
-    # lane column: input switches at the top, Tp and Tn at the array's edges
+    # lane column: Tn and Tp beside the array, their plate tracks on the band's lines (Tp mirrored, its plate track on
+    # top); Hp above the bottom plates' buses, the input switches above it; Hn below Tp
     gap = 4.2
     bo_h = bo.cell.bounding_box()[1][1]
     bs_h = bs.cell.bounding_box()[1][1]
-    y_tp = bus["top_Ap"] - bo.tracks["b"]
     y_tn = bus["top_An"] - bo.tracks["b"]
-    units = [("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"})]
-    y = y_tp + bo_h + gap
-    units.append(("Hp", bo, y, {"a": "vbh", "b": "bp", "ck": "phi2", "ckb": "phi2b"}))
+    y_tp = bus["top_Ap"] + bo.tracks["b"]
+    units = [("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}, 1)]
+    y = max(y_tn + bo_h + gap, bus["bot_bn_top"] + 3.8)
+    units.append(("Hp", bo, y, {"a": "vbh", "b": "bp", "ck": "phi2", "ckb": "phi2b"}, 1))
     y += bo_h + gap
     for name in ("Sp2", "Sn2", "Sn1", "Sp1"):
         pol = name[1]
-        units.append((name, bs, y, {"a": "in" + pol, "b": "b" + pol, "ck": "phi1", "ckb": "phi1b"}))
+        units.append((name, bs, y, {"a": "in" + pol, "b": "b" + pol, "ck": "phi1", "ckb": "phi1b"}, 1))
         y += bs_h + gap
-    units.append(("Tn", bo, y_tn, {"a": "vcm", "b": "topn", "ck": "phi1e", "ckb": "phi1eb"}))
-    y_hn = y_tn - gap - bo_h
-    units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}))
+    units.append(("Tp", bo, y_tp, {"a": "vcm", "b": "topp", "ck": "phi1e", "ckb": "phi1eb"}, -1))
+    y_hn = y_tp - bo_h - gap - bo_h
+    units.append(("Hn", bo, y_hn, {"a": "vbh", "b": "bn", "ck": "phi2", "ckb": "phi2b"}, 1))
     # top rails: the inputs a pair between vss rails
     y0 = units[-3][2] + bs.chan_top + 15.0
     rails = [("vss", y0, 1.0), ("vdd", y0 + 2.0, 1.0), ("vcm", y0 + 4.0, 1.0), ("vss", y0 + 6.0, 1.0),
@@ -693,36 +712,70 @@ def th_lanes():
     taps["topn"] = [bus["top_An"]]
     for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
         taps[net] = [y_port]
-    for name, row, yo, ports in units:
+    for name, row, yo, ports, flip in units:
         for port, ty in row.tracks.items():
             if port in PORTS:
-                taps.setdefault(ports.get(port, port), []).append(yo + ty)
+                taps.setdefault(ports.get(port, port), []).append(yo + flip * ty)
     # inn reaches as low as inp, so both inputs carry the same wire
     taps["inn"].append(min(taps["inp"]))
     taps["inp"].append(min(taps["inn"]))
     for lane, d in (("A", -1), ("B", 1)):
         X = lambda x: d * (XL + x)
-        for name, row, yo, ports in units:
+        for name, row, yo, ports, flip in units:
             if d > 0:
-                top.add(gdstk.Reference(row.cell, (XL, yo)))
+                top.add(gdstk.Reference(row.cell, (XL, yo), x_reflection=flip < 0))
             else:
-                top.add(gdstk.Reference(row.cell, (-XL, yo), rotation=3.141592653589793, x_reflection=True))
+                top.add(gdstk.Reference(row.cell, (-XL, yo), rotation=3.141592653589793, x_reflection=flip > 0))
             for port, ty in row.tracks.items():
                 if port not in PORTS:
                     continue
                 net = ports.get(port, port)
                 for bn, bx, bw in BUS:
-                    if bn == net:
-                        via(top, "M3", X(bx), yo + ty, n=2 if port in ("a", "b") else 1)
+                    if bn == net and net not in ("topp", "topn"):      # the top plates' stacks: array()
+                        if port in ("a", "b"):
+                            # a 1 um track onto a 1.6 um bus: 2 x 3 cuts
+                            yt = yo + flip * ty
+                            rect(top, "M3", X(bx) - bw / 2, yt - 0.5, X(bx) + bw / 2, yt + 0.5)
+                            rect(top, "M4", X(bx) - bw / 2, yt - 0.5, X(bx) + bw / 2, yt + 0.5)
+                            cut_array(top, "Via3", X(bx) - bw / 2, X(bx) + bw / 2, yt - 0.5, yt + 0.5)
+                        else:
+                            via(top, "M3", X(bx), yo + flip * ty)
         for net, bx, bw in BUS:
             lo, hi = min(taps[net]), max(taps[net])
             rect(top, "M4", X(bx) - bw / 2, lo - 0.7, X(bx) + bw / 2, hi + 0.7)
-        # bp and bn doubled on Metal5, above the plates' own Metal5 buses
+        # bp and bn doubled on Metal5, above the plates' own Metal5 buses and between them, clear of the other
+        # plate's bus where it crosses. bp's lower piece starts above the higher of the lane's two buses below the
+        # array, so both lanes reach their lower bp bus through the same vias.
+        botB = bus["botB"]["A" if d < 0 else "B"]
+        spans = {"bp": [(bus["bot_bn_top"] + 2.5, max(taps["bp"]) + 0.7),
+                        (max(botB["p"], botB["n"]) + 1.5, bus["botT"]["p"] + 1.0)],
+                 "bn": [(bus["bot_bn_top"] + 2.5, max(taps["bn"]) + 0.7),
+                        (botB["n"] - 1.0, bus["botT"]["n"] + 1.0)]}
         for net in ("bp", "bn"):
-            lo, hi = bus["bot_bn_top"] + 2.5, max(taps[net]) + 0.7
-            rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
-            for k in range(int((hi - lo - 1.0) // 10.0) + 1):
-                via(top, "M4", X(BUS_X[net]), lo + 0.6 + 10.0 * k, n=2)
+            for i, (lo, hi) in enumerate(spans[net]):
+                rect(top, "M5", X(BUS_X[net]) - 0.8, lo, X(BUS_X[net]) + 0.8, hi)
+                if i == 0:
+                    ys = [lo + 0.6 + 10.0 * k for k in range(int((hi - lo - 1.0) // 10.0) + 1)]
+                else:       # clear of the Metal5 buses' own vias at either end
+                    n = int((hi - lo - 6.0) // 10.0) + 1
+                    ys = [lo + 3.0 + k * (hi - lo - 6.0) / max(n - 1, 1) for k in range(n)]
+                    if net == "bp":
+                        via(top, "M4", X(BUS_X[net]), lo + 0.8, n=3)
+                for y in ys:
+                    via(top, "M4", X(BUS_X[net]), y, n=2)
+        # each bottom plate coupled alike to both inputs: the input switches couple bp to inp and bn to inn, so bn's
+        # Metal5 widens over inp's bus, and bp's widens inward under a TopMetal1 plate of inn, above bn's Metal5 so
+        # that inn's jog to its bus passes over no bn
+        y_bn = min(taps["inp"]) + 1.0
+        rect(top, "M5", X(BUS_X["bn"]), y_bn, X(BUS_X["inp"] + BUS_W["inp"] / 2), y_bn + CROSS["bn"])
+        y_bp = max(taps["bn"]) + 3.0
+        x_in, x_out = X(BUS_X["bp"] - CROSS["width"]), X(BUS_X["bp"] + 0.6)
+        rect(top, "M5", x_in, y_bp, X(BUS_X["bp"]), y_bp + CROSS["bp"])
+        rect(top, "TM1", x_in, y_bp, x_out, y_bp + CROSS["bp"])
+        xi = X(BUS_X["inn"])
+        rect(top, "TM1", x_out, y_bp + CROSS["bp"] - 1.64, xi + d * 0.82, y_bp + CROSS["bp"])
+        via(top, "M4", xi, y_bp + CROSS["bp"] - 0.82, n=2)
+        topvia1(top, xi, y_bp + CROSS["bp"] - 0.82)
     # rails, each to its outermost bus
     for net, yr, w in rails:
         xr = max(XL + bx + bw / 2 for bn, bx, bw in BUS if bn == net) + 0.5
@@ -759,10 +812,6 @@ def th_lanes():
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("phi1", "phi1b", "phi1e", "phi1eb", "phi2", "phi2b"):
             label(top, "M4", f"phi{lane}{net[3:]}", d * (XL + BUS_X[net]), y_port)
-        for pn in ("p", "n"):
-            key = "top_%s%s" % (lane.upper(), pn)
-            xe = d * (XL + BUS_X["topp" if pn == "p" else "topn"])
-            label(top, "TM1", f"top{lane}_{pn}", xe - d * 3.0, bus[key])
     # the bottom plates named in the top cell, so a bench's probe finds them even in a faulted extraction
     for lane, d in (("a", -1), ("b", 1)):
         for net in ("bp", "bn"):
@@ -770,7 +819,7 @@ def th_lanes():
     # the bottom switches' gates named too: Sp1 and Sp2 are alike and in parallel, so LVS can't tell them apart
     x_g = sum(bs.span["g"]) / 2
     for lane, d in (("a", -1), ("b", 1)):
-        for name, row, yo, ports in units:
+        for name, row, yo, ports, flip in units:
             if row is bs:
                 name_net(top, "M3", f"x{lane}_x{name.lower()}_g", d * (XL + x_g), yo + bs.tracks["g"])
     return top
