@@ -168,11 +168,10 @@ echo "held_err_mV = $&v1"
 let v1 = herrb * 1e3
 echo "held_err_b_mV = $&v1"
 
-* anchors: a dead lane, an uncharged bootstrap or a stuck switch voids the run. The gain window takes
-* the drawn top plate: 0.95 on the lanes' schematic (window 0.9-1.0), 0.853 extracted at tt (some 85 fF
-* on each top plate: the top switch's junction, wiring to vss and vcm), so 0.8-0.9 now
-if (gain < 0.8) | (gain > 0.9)
-  echo "Error: lane A gain Cs/(Cs+Ctop) = $&gain is outside 0.8..0.9"
+* anchors: a dead lane, an uncharged bootstrap or a stuck switch voids the run. The gain window is
+* centred on the drawn top plate's 0.855-0.878 over the corners
+if (gain < 0.82) | (gain > 0.92)
+  echo "Error: lane A gain Cs/(Cs+Ctop) = $&gain is outside 0.82..0.92"
 end
 if herr > 2m
   echo "Error: lane A held value is off -Vin_diff x gain by more than 2 mV"

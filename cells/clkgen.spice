@@ -6,7 +6,7 @@
 * capacitor (XMcb1) and pulls their gate down (XMdn); phi1e's fall changes nothing there. So the
 * phi1eb driver is the sharp, matched one, two stages from ck (ck -> ze -> phi1eb, no gate of any
 * other phase in the path); phi1e, the light line (18 um of gate a lane against phi1eb's 73 um), is
-* its mirror from ckb, non-critical: it falls 1-3 ps after phi1eb rises (bench clk, ff_hot and tt),
+* its mirror from ckb, non-critical: it falls 1-2 ps after phi1eb rises (bench clk, ff_hot and tt),
 * and its path's mismatch moved the sampling instant by about 0.1 ps (design note
 * clkgen-sampling-edge).
 * At ck rising:  phi1eb rises (the sampling edge), phi1e falls; phi1 falls and phi1b rises later
@@ -36,11 +36,11 @@
 * wide fingers left the phi2 NOR's rise 160 ps long at tt on the extracted line.
 * Loads a lane: gate (about 1.5 fF a um), the wire inside th_lanes (its extraction, layout/th_lanes.py),
 * and 20 fF of wire between clkgen and the lane (ullage_top's estimate):
-*   phi1eb 73 um + 88 fF + 20 fF (two boost_sw ckb: XMcbp1, XMcb1, XMd1p/n, XMdn)
-*   phi1e  18 um + 77 fF + 20 fF (two boost_sw ck: XMx1, XMpx)
+*   phi1eb 73 um + 83 fF + 20 fF (two boost_sw ckb: XMcbp1, XMcb1, XMd1p/n, XMdn)
+*   phi1e  18 um + 72 fF + 20 fF (two boost_sw ck: XMx1, XMpx)
 *   phi1   60 um + 109 fF + 20 fF (four bootstrap_sw ck: XMcbs, XMx1, XMpx), and the phi2 NOR through XRw
 *   phi1b  80 um + 92 fF + 20 fF (four bootstrap_sw ckb: XMcb, XMdn), and the phi2b NAND through XRv
-*   phi2   18 um + 85 fF + 20 fF and phi2b 73 um + 93 fF + 20 fF (two hold boost_sw)
+*   phi2   18 um + 81 fF + 20 fF and phi2b 73 um + 87 fF + 20 fF (two hold boost_sw)
 * The matched drivers of the sampling edge (XMzen, XMebp) are separate instances in each lane's
 * clkgen, never m copies (copies made with m share one mismatch draw).
 .subckt clkgen ck ckb phi1 phi1b phi1e phi1eb phi2 phi2b vdd12 vss
@@ -59,7 +59,7 @@ XMzen5 ze ck vss vss sg13_lv_nmos w=2u l=0.13u
 XMzen6 ze ck vss vss sg13_lv_nmos w=2u l=0.13u
 XMzep ze ck vdd12 vdd12 sg13_lv_pmos w=16u l=0.13u ng=4   $ ze rise starts track (phi1eb fall): not the sampling edge, but the track window's; pMOS 1.3 x nMOS
 * XMebp1-16: 16 x 4 um = 64 um. The sampling edge driver: phi1eb is about 220 fF to a pMOS edge (73 um
-* of gate, the lanes' 88 fF of wire and 20 fF between the blocks). Drawn as one finger, 64 um was slow:
+* of gate, the lanes' 83 fF of wire and 20 fF between the blocks). Drawn as one finger, 64 um was slow:
 * the kit's pMOS gives 62 uA/um as a 64 um finger against 177 uA/um as 4 um fingers (VSD 0.7 V, tt;
 * design note finger-width). As sixteen 4 um devices: 27 ps tt, 21 ps ff_hot (0.24 to 0.96 V, bench clk).
 * Matched between lanes, and sixteen devices for the same reason as XMzen.

@@ -43,9 +43,8 @@ EXPECTED_GAIN = 0.69          # held differential over pin differential: centred
 BW_GAIN = 0.715               # the same at the bw bench's low tone (29.9 MHz): centred on the corners' 0.680 to 0.755
 ANCHOR_DB = 2.0               # the held fundamental's allowed distance from the expected level (sfdr)
 BW_ANCHOR_DB = 1.0            # the low tone's allowed distance from the expected gain (bw; design review R6)
-LANE_GAIN = 0.86              # held differential over the lanes' input differential, no buffer: Cs/(Cs + Ctop) with
-                              # Cs 0.5 pF and the drawn top plate's some 85 fF (the top switch's junction and wiring,
-                              # from the extraction; lanebw at tt held 0.855), 0.5/0.585 = 0.855
+LANE_GAIN = 0.865             # held differential over the lanes' input differential, no buffer: Cs/(Cs + Ctop), centred on
+                              # lanebw's 0.855-0.878 over the corners
 LANES = {"a": ("topa_p", "topa_n", "xdut.phia2"), "b": ("topb_p", "topb_n", "xdut.phib2")}
 
 
