@@ -83,3 +83,14 @@ within 1.2-1.6 dB at ss_cold (79.4 against 81.0 / 80.6 dBc). The fourth cut is t
 lanes' DC run already is): the lanes' tone run with both clkgens costs what `lanebw` does, some
 37 ms a time point, 5-10 CPU-minutes a corner, which CI's 60 minutes do not hold now. Until then
 `model_fit` stands in `signoff/pending` with its figure.
+
+## On the revised lanes
+
+The model was not changed. On the lanes as revised for wiring resistance, symmetry and top-plate load,
+the sign-off run's model corner runs read `sfdr_err_dB` 0.66 / 1.89 / 1.43 / 0.88 dB at tt / ss_cold /
+ss_hot / ff_hot (the run of 5bd9034, its model runs finished before the run was stopped to remove the
+pending row), so `model_fit` is met at every corner. This closes the row by a change of the circuit,
+not by a fourth cut: the chain's and the model's HD3 both moved, and the note's own figures say that
+their difference is sensitive to the lanes' edges and loads. With 0.11 dB of margin at ss_cold the row
+stays fragile; the figure is still the worse lane of each side, which a swapped pair of lanes would
+pass (design review, F11: the next piece of work).
