@@ -56,13 +56,13 @@ shared with other runs. F10-F14 belong to the next piece of work and are not tak
 
 | id | finding | shown by | result |
 |---|---|---|---|
-| F1 | the held value moves in hold | `sfdr240`'s post prints `hold_move_mV`, the largest change of each lane's held difference from 0.3 ns after its hold switches close to its read, at every corner; project row `hold_steady` (0.1 mV) | Moved as the review says, and mended in the drawing. The figure starts 0.3 ns after the later of the lane's two hold switches closes (its gate through vbh + 0.5 V), not at phi2 + 0.3 ns: at ss_cold the hold switches close 0.38 ns after phi2 rises (`clk`), so phi2 + 0.3 ns reads the hold transition itself (212-215 mV at ss_cold, 76 mV at tt); that figure is printed too, as `hold_move_phi2_mV`. Before (8614cef): 0.212 mV at ss_cold, and at ff_hot 0.25 mV from phi2 + 0.5 ns (that run saved no gates). The first round of the drawing (3395c06: vss buses between the bottom-plate and input buses, the plate side of each switch under its row) took the differential coupling C(bp, inp) + C(bn, inn) - C(bp, inn) - C(bn, inp) from 38.6 to 15.9 fF: 0.123 / 0.106 / 0.130 / 0.153 mV at tt / ss_cold / ss_hot / ff_hot. What was left sat inside the input switches' own stripes, so the third round couples each bottom plate to the other input by as much on purpose (bn's Metal5 over inp's bus, bp's under a TopMetal1 plate of inn): 0.53 fF, and the p and n top plates' loads evened (see F6): 0.075 mV at ff_hot (`--out build/dev/sfdr240_ff4`). Sign-off run: @CI_hold@ |
+| F1 | the held value moves in hold | `sfdr240`'s post prints `hold_move_mV`, the largest change of each lane's held difference from 0.3 ns after its hold switches close to its read, at every corner; project row `hold_steady` (0.1 mV) | Moved as the review says, and mended in the drawing. The figure starts 0.3 ns after the later of the lane's two hold switches closes (its gate through vbh + 0.5 V), not at phi2 + 0.3 ns: at ss_cold the hold switches close 0.38 ns after phi2 rises (`clk`), so phi2 + 0.3 ns reads the hold transition itself (212-215 mV at ss_cold, 76 mV at tt); that figure is printed too, as `hold_move_phi2_mV`. Before (8614cef): 0.212 mV at ss_cold, and at ff_hot 0.25 mV from phi2 + 0.5 ns (that run saved no gates). The first round of the drawing (3395c06: vss buses between the bottom-plate and input buses, the plate side of each switch under its row) took the differential coupling C(bp, inp) + C(bn, inn) - C(bp, inn) - C(bn, inp) from 38.6 to 15.9 fF: 0.123 / 0.106 / 0.130 / 0.153 mV at tt / ss_cold / ss_hot / ff_hot. What was left sat inside the input switches' own stripes, so the third round couples each bottom plate to the other input by as much on purpose (bn's Metal5 over inp's bus, bp's under a TopMetal1 plate of inn): 0.53 fF, and the p and n top plates' loads evened (see F6): 0.075 mV at ff_hot (`--out build/dev/sfdr240_ff4`). Sign-off run: 0.056 / 0.059 / 0.071 / 0.075 mV at tt / ss_cold / ss_hot / ff_hot (sign-off run of 8fb9319) |
 | F2 | the sampling loop's resistance is not extracted | `make rc` (outside CI): Magic's RC extraction, the wire resistance from each switch to each MIM unit, and the `track` bench's tracking time constant on the C and the RC netlist at tt and ss_hot (design note lanes-wiring-resistance) | Before (8614cef), `make rc`: 26.4-40.7 ohm from the top switch and 30.9-47.2 ohm from the bottom switches to the MIM units (the review's figures); tau on the C netlist 46.6 / 56.6 ps and on the RC netlist 103.2-104.3 / 119.3-120.4 ps at tt / ss_hot, RC 2.2 times C. First round (3395c06): 8.4-16.3 and 9.6-17.3 ohm; tau RC 69.6 / 82.1 ps against C 48.0 / 58.9, 1.45 times. Final drawing (c18b6d0's script): 3.5-7.4 ohm from the top switch and 7.6-14.4 ohm from the bottom switches, 11.9-21.5 ohm a loop; tau on the C netlist 49.3 / 60.2 ps and on the RC netlist 66.1 / 78.3 ps at tt / ss_hot (lane A), RC 1.34 and 1.30 times C (`make rc`, 23 min on one core beside other runs). The 5 ohm aim is met on the top path and missed on the bottom one: the far units' 1.6 um bp and bn buses and their via ends are most of it (design note th-lanes-layout). The reduced RC netlist keeps every resistor on the loop's nets; a tt run on the whole RC extraction was stopped after 40 CPU-minutes without a figure, so the reduction is argued, not checked by a run (design note lanes-wiring-resistance) |
 | F3 | lane B's top plates are not lane A's mirror | `layout/mirror_xor.py`; the RC run's per-lane resistance and tau | Resistance matched, not the XOR. The two lanes' far plates must cross the array's axis and each other, and a crossing on the axis is its own mirror image, so a mirrored drawing would join the lanes there: the XOR can't be empty (design note th-lanes-layout, F3). Mirrored XOR of the array region, um2, before and now: TopMetal1 129.0 and 191.4, TopMetal2 82.4 and 41.2, Metal5 197.9 and 501.6 (the n lines' trims of F6 differ by lane). Top switch to the far units (RC): 32.1 (A) against 40.7 ohm (B) before; 7.43 / 7.42 (p) and 6.32 / 6.30 ohm (n) after the second round. Now (`make rc`): lane A against lane B within 0.01 ohm on the top path and 0.44 ohm on the bottom one; tau A - B on the RC netlist -1.19 / -1.09 ps before at tt / ss_hot, -0.153 / -0.041 ps now (on the C netlist +0.101 / +0.255 ps now, +0.006 / +0.030 before: C-only shows the lanes less alike than they are). |
-| F4 | each top plate carries some 81 fF | `layout/lanes_figures.py` (C extraction); the lane bench's `ctop_fF` and gain; lanebw's held gain | Partly: each capacitor's quadrants are now joined inside the array, through a shielded band on its horizontal axis, and the top switches sit beside it with plate and vcm sides apart. Top-plate wiring (C extraction) 57.0-57.3 fF before, 50.7-52.7 after the first round, 40.2-44.5 after the second, 44.3-46.0 fF now (the third round loads the n plates on purpose, F6); the lane bench's ctop_fF at tt 83.7, 77.9, 71.3 fF (gain 0.857, 0.865, 0.875); lanebw's held gain now 0.855-0.878 over the corners. Not as far as the review hoped: the plates' wiring to the grounded shields that keep the two lanes apart (23 fF of topa_p's) stays. Chain held gain at 240 MHz: @CI_gain@ |
-| F5 | the phase buses run the cell's full height | the extraction's phi1eb capacitance; `clk` at ff_hot and ss_hot | Every bus ends at its last tap and vdd runs between phi1eb and phi1e: phi1eb 114.7 fF before, 83.1 fF now, 39.5 and 14.5 fF of it to phi1e. `clk` at ff_hot: nonoverlap 55.2 then 53.2 ps (its margin to 50 ps fell by 2 ps: phi2's bus, now ended at Hn, is lighter and phi2 rises sooner), sample_order 52.7 then 46.0 ps, track_window 1.815 then 1.826 ns; at ss_hot after the second round track_window 1.636 then 1.654 ns (margin 36 then 54 ps). clkgen was not re-timed: every clock row holds. Sign-off run: @CI_clk@ |
-| F6 | p and n differ at the ports | the RC and C extraction's port figures; `kick` at ff_hot | inp and inn enter at the top as a pair between vss rails, and the four input switches sit above the array: port to switches 24.4 (inp) and 34.0 ohm (inn) before, 9.6 and 11.5 ohm now (RC). Their wire capacitance went the other way: 141.0 and 157.9 fF before, 180.9 and 192.9 fF now, of which 8-10 fF a plate is the bottom plates' coupling of F1 and 30.6 fF the pair's own. Kick grew with the second round to 0.481 mV at ff_hot (`kick_ff2`): the held plates' common level steps by 33-35 mV when the other lane switches (vbh sits lower), and unequal p and n top-plate loads (3.1 and 4.3 fF apart in lanes A and B) made that step differential, at -0.066 mV a femtofarad (short kick runs with a plate loaded). The third round evens them (0.9 and 0.6 fF apart): kick 0.331 mV at ff_hot (`kick_ff4`; 0.319 before, limit 0.4). Left: lane B's gain 0.2 % under lane A's at tt (lanebw), the residue of that evening. Sign-off run: @CI_kick@ |
-| F7 | start-up is not shown | the `ramp` bench read at the clock's start in every ramp (both supply orders, the corner's supplies and both crossings), then lane B's first held sample of a DC step (measure.startup); rows `startup_standby`, `startup_pulldown`, `startup_ctl`, `startup_vbh`, `startup_cm`, `startup_held`, stretch `startup_time` (design note start-up-check) | Built. At the clock's start, worst of six ramps a corner (tt / ss_cold / ss_hot / ff_hot, `signoff sim ... ramp`): standby current 1.2e-6 / 0.002 / 1.2e-5 / 2.7e-4 uA (1), the pull-down's VGS 0.02-0.04 V (0.25), ctl 0.04 / 1.03 / 0.06 / 0.02 mV (50), vbh under 0.05 mV (10), output CM 1.8 / 5.1 / 2.2 / 1.4 mV (30), the first held sample 0.51 / 0.04 / 0.02 / 1.09 dB from the anchor of the time (2), CM settled 1.60 / 2.90 / 1.78 / 0.94 us after ibias. A copy of fe_buffer with XMNB removed (ctl held at ground) passed the old bench at tt (0 violations) and fails the new one (pull-down VGS 1.39 V, output CM 310 mV off). The biased operating points take both clock inputs high: with both low, the clock generators' interlock has two states and at ss_cold the op landed in track, 33 mV off on ctl. CPU per corner about as before (323-351 s against 282-367 s). Sign-off run: @CI_ramp@ |
+| F4 | each top plate carries some 81 fF | `layout/lanes_figures.py` (C extraction); the lane bench's `ctop_fF` and gain; lanebw's held gain | Partly: each capacitor's quadrants are now joined inside the array, through a shielded band on its horizontal axis, and the top switches sit beside it with plate and vcm sides apart. Top-plate wiring (C extraction) 57.0-57.3 fF before, 50.7-52.7 after the first round, 40.2-44.5 after the second, 44.3-46.0 fF now (the third round loads the n plates on purpose, F6); the lane bench's ctop_fF at tt 83.7, 77.9, 71.3 fF (gain 0.857, 0.865, 0.875); lanebw's held gain now 0.855-0.878 over the corners. Not as far as the review hoped: the plates' wiring to the grounded shields that keep the two lanes apart (23 fF of topa_p's) stays. Chain held gain at 240 MHz: 0.687 / 0.732 / 0.729 / 0.637 at tt / ss_cold / ss_hot / ff_hot (lane A, sign-off run of 8fb9319; 0.677 / 0.723 / - / 0.627 before) |
+| F5 | the phase buses run the cell's full height | the extraction's phi1eb capacitance; `clk` at ff_hot and ss_hot | Every bus ends at its last tap and vdd runs between phi1eb and phi1e: phi1eb 114.7 fF before, 83.1 fF now, 39.5 and 14.5 fF of it to phi1e. `clk` at ff_hot: nonoverlap 55.2 then 53.2 ps (its margin to 50 ps fell by 2 ps: phi2's bus, now ended at Hn, is lighter and phi2 rises sooner), sample_order 52.7 then 46.0 ps, track_window 1.815 then 1.826 ns; at ss_hot after the second round track_window 1.636 then 1.654 ns (margin 36 then 54 ps). clkgen was not re-timed: every clock row holds. Sign-off run: nonoverlap 53.2-87.4 ps, sample_order >= 46.0 ps, track_window 1.654-1.826 ns (8fb9319) |
+| F6 | p and n differ at the ports | the RC and C extraction's port figures; `kick` at ff_hot | inp and inn enter at the top as a pair between vss rails, and the four input switches sit above the array: port to switches 24.4 (inp) and 34.0 ohm (inn) before, 9.6 and 11.5 ohm now (RC). Their wire capacitance went the other way: 141.0 and 157.9 fF before, 180.9 and 192.9 fF now, of which 8-10 fF a plate is the bottom plates' coupling of F1 and 30.6 fF the pair's own. Kick grew with the second round to 0.481 mV at ff_hot (`kick_ff2`): the held plates' common level steps by 33-35 mV when the other lane switches (vbh sits lower), and unequal p and n top-plate loads (3.1 and 4.3 fF apart in lanes A and B) made that step differential, at -0.066 mV a femtofarad (short kick runs with a plate loaded). The third round evens them (0.9 and 0.6 fF apart): kick 0.331 mV at ff_hot (`kick_ff4`; 0.319 before, limit 0.4). Left: lane B's gain 0.2 % under lane A's at tt (lanebw), the residue of that evening. Sign-off run: kick 0.266 / 0.246 / 0.269 / 0.331 mV at tt / ss_cold / ss_hot / ff_hot (8fb9319) |
+| F7 | start-up is not shown | the `ramp` bench read at the clock's start in every ramp (both supply orders, the corner's supplies and both crossings), then lane B's first held sample of a DC step (measure.startup); rows `startup_standby`, `startup_pulldown`, `startup_ctl`, `startup_vbh`, `startup_cm`, `startup_held`, stretch `startup_time` (design note start-up-check) | Built. At the clock's start, worst of six ramps a corner (tt / ss_cold / ss_hot / ff_hot, `signoff sim ... ramp`): standby current 1.2e-6 / 0.002 / 1.2e-5 / 2.7e-4 uA (1), the pull-down's VGS 0.02-0.04 V (0.25), ctl 0.04 / 1.03 / 0.06 / 0.02 mV (50), vbh under 0.05 mV (10), output CM 1.8 / 5.1 / 2.2 / 1.4 mV (30), the first held sample 0.51 / 0.04 / 0.02 / 1.09 dB from the anchor of the time (2), CM settled 1.60 / 2.90 / 1.78 / 0.94 us after ibias. A copy of fe_buffer with XMNB removed (ctl held at ground) passed the old bench at tt (0 violations) and fails the new one (pull-down VGS 1.39 V, output CM 310 mV off). The biased operating points take both clock inputs high: with both low, the clock generators' interlock has two states and at ss_cold the op landed in track, 33 mV off on ctl. CPU per corner about as before (323-351 s against 282-367 s). Sign-off run: every start-up row met at the four corners at the corner's supplies (ss_cold from `signoff sim ... ramp --corner ss_cold` after the fix below). In that run the operating point at the crossing 3.465 V / 1.14 V failed at ss_cold and voided the ramp there; it is left out, so that crossing's two ramps are checked for ratings only (design note start-up-check) |
 | F8 | cell comments that the netlist contradicts | a read of the cells against the current runs | Re-derived from the runs of this piece of work: bootstrap_sw serves the bottom switches only (its header and XMsw: two 36 um units, 24.1 ohm at ss_hot and a +/-2.4 ohm swing); sampler_lane's header (which cell serves which switch) and its top switch, kept at 36 um because the 23 um that just meets 40 ohm at the locked corners would miss it at the ss_hot, best-case-passives crossing (28.2 ohm at 36 um); boost_sw's XMsw; level_shift XMS's VSD, 0.33 V at ss_cold, under its 0.4 V budget (stretch row); fe_buffer's divider (gfl 0.75, gc 0.45 x vdd33, 1.49 V and tx 0.63 V at tt, an op of the chain) and M5's drain (1.48 V at ss_cold); clkgen's gate and wire loads from the revised lanes' extraction and phi1eb's edge, 26.9 / 20.6 ps at tt / ff_hot (`clk`), phi1e 1-2 ps behind it |
 | F9 | the held-gain anchor sits off the corners' spread | `measure.held`'s anchors and their pytest cases | Centred, widths kept: EXPECTED_GAIN 0.69 +/- 2 dB for sfdr and kick (the held gains of the first round span 0.634 at ff_hot, 240 MHz, to about 0.755 at the slow corners, 30 MHz), a separate 0.715 +/- 1 dB for bw's 29.9 MHz tone (0.680-0.755), LANE_GAIN 0.865 for lanebw (0.855-0.878) and the lane bench's window 0.82-0.92 (was 0.8-0.9). pytest: both ends of each spread pass, 2.1 dB beyond either side (1.1 dB for bw) fails |
 

@@ -88,8 +88,8 @@ lanes' DC run already is): the lanes' tone run with both clkgens costs what `lan
 
 The model was not changed. On the lanes as revised for wiring resistance, symmetry and top-plate load,
 the sign-off run's model corner runs read `sfdr_err_dB` 0.66 / 1.89 / 1.43 / 0.88 dB at tt / ss_cold /
-ss_hot / ff_hot (the run of 5bd9034, its model runs finished before the run was stopped to remove the
-pending row), so `model_fit` is met at every corner. This closes the row by a change of the circuit,
+ss_hot / ff_hot (the run of 5bd9034, stopped after its model runs to remove the pending row, and the same
+figures in the sign-off run of 8fb9319), so `model_fit` is met at every corner. This closes the row by a change of the circuit,
 not by a fourth cut: the chain's and the model's HD3 both moved, and the note's own figures say that
 their difference is sensitive to the lanes' edges and loads. With 0.11 dB of margin at ss_cold the row
 stays fragile; the figure is still the worse lane of each side, which a swapped pair of lanes would

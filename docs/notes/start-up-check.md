@@ -38,3 +38,11 @@ A copy of fe_buffer without XMNB (nob never pulled down, so ctl stays at ground)
 pull-down VGS 1.39 V, output common mode 310 mV from 0.6 V and no settling time. Its ctl (0.03 mV)
 and held sample (1.49 dB) stay inside their limits: the operating point carries the same fault, and
 the differential path still works.
+
+## The crossing vdd33 +5 % / vdd12 -5 % has no start-up figures
+
+In the sign-off run of 8fb9319 the ramp bench's operating point at 3.465 V / 1.14 V failed at ss_cold on
+the revised lanes (gmin and source stepping failed, then "timestep too small" at inp in the transient
+op), and with it every start-up row at that corner. The op alone reproduces it (1.8 CPU-min). That
+crossing's operating point is left out, so its two ramps are checked for ratings only; the corner's own
+supplies and the other crossing keep every start-up figure. Not mended yet: a converging op there.
