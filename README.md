@@ -40,7 +40,7 @@ and clkgen are not drawn and run from their schematics, which is why signoff wor
 the schematic". Every locked row is met at every corner, `model_fit` included. That run ended SIGNOFF
 FAIL on one bench: the ramp bench's operating point at the supply crossing 3.465 V / 1.14 V did not
 converge at ss_cold, which voided the start-up rows there; that operating point is now left out (design
-note start-up-check), and the ramp bench was run again at ss_cold alone. The drawn lanes are DRC and LVS
+note start-up-check), and the ramp bench was run again at the four corners: every start-up row met. The drawn lanes are DRC and LVS
 clean and meet their own bandwidth row (`signoff run signoff/lanes.toml`, same `.ci/run`: SIGNOFF PASS).
 The datasheet, `docs/datasheet.md`, holds the rows of the sign-off run of 02da9da; it was not made again
 from this run.
