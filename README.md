@@ -69,8 +69,11 @@ opening lane's phi1 rises (timed on the switches' gates through vcm + Vth, the s
 phi1eb's rise); phase non-overlap 53.2-87.4 ps (50-100); switch non-overlap 215-387 ps, bottom switches
 open 66-113 ps after the top ones and close 135-273 ps after the hold switches open; track window
 >= 1.654 ns (1.6, ss_hot); bottom switch <= 24.1 ohm, top switch <= 24.8 ohm at the slow corners (40);
-hold residual 4.8e-4 mV (0.1); net DC current into each input pin 0.10-4.3 uA (10); ramps and the
-unbiased state: 0 violations at every corner (ss_cold from the rerun). Lane skew with every device nominal
+hold residual 4.8e-4 mV (0.1); net DC current into each input pin 0.10-4.3 uA (10); the rated power-up
+(each supply ramped over 1 us, in either order, with the clock stopped and ibias after both supplies)
+and the bias absent from power-up: 0 violations at every corner (ss_cold from the rerun), while ibias
+before vdd33, 20 ns supply ramps and ibias removed with the supplies up are not rated (the datasheet's
+operating conditions). Lane skew with every device nominal
 0.05-0.09 ps (2.36).
 Mismatch at tt: lane skew within 1.33 ps in all 30 samples (2.36), sigma 0.54 ps (0.8, stretch; the
 model bench's samples, whose lanes' track time constants differ by sigma 0.17 ps beside it, R10's other

@@ -55,7 +55,11 @@ the bias current source.
 
 The top cell is `ullage_top` (`cells/ullage_top.spice`): fe_buffer, cmfb, th_lanes and two clkgen.
 The held sample of a lane is its top-plate difference, -(V(inp) - V(inn)) x gain at the sampling
-instant (inverting), valid from the end of its sampling edge to 100 ps before its phi2 falls.
+instant (inverting). It is valid from 0.3 ns after the lane's hold switches close (row `hold_steady`)
+to 100 ps before its phi2 falls. The hold switches close only after the bottom-plate switches have
+opened, and until they settle the top-plate difference still moves. With rows `bottom_after_sample`
+and `switch_nonoverlap`, that puts the start of the valid window at roughly 0.6-0.8 ns after the
+sampling instant, so a SAR timed from the sampling edge would decide its first bits on a wrong value.
 
 ## Pins
 
@@ -82,6 +86,7 @@ The ports of `ullage_top`, with the levels that the benches drive and the archit
 | corners of the sign-off | tt (27 C, 1.2 / 3.3 V); ss_cold (-40 C, -5 %); ss_hot (85 C, -5 %); ff_hot (85 C, +5 %); slow corners with the kit's worst-case resistors, capacitors and HBT, the fast one best-case |
 | clocks | `clkp` / `clkn`: 250 MHz, complementary, 0 / 1.2 V, 20 ps edges |
 | bias | `ibias` 100 uA |
+| power-up | `vdd33` and `vdd12` each ramp over 1 us or more, in either order, with the clock stopped. `ibias` arrives after both supplies, and the clock starts after `ibias` (row `startup_ratings`, whose bench ramps each supply over 1 us). Not rated: `ibias` before `vdd33`, supply ramps as fast as 20 ns, and `ibias` removed while the supplies are up. Each of these takes M5's drain or M6's VDS past its rating. |
 | input | DC-coupled from 50 ohm sources, common mode 0.6 V, 0.8 Vppd full scale; SFDR rows at -1 dBFS |
 
 **The input must be DC-coupled, with its common mode at 0.6 V.** `vcm` is the termination's centre tap,
@@ -241,7 +246,7 @@ schematic"); *lumped lane load* is a bench with no lanes in it.
 |  | ff_hot | 4.292 uA |  | 5.708 | met |  |
 | `cm_mismatch`: buffer output common mode under mismatch, operating point: every sample within 30 mV of 0.6 V | tt, every sample (all 30) | worst 5.089 mV (sample 18); range 0.1633-5.089 | <= 30 mV | 24.91 | met | lanes extracted; buffer, CMFB, clkgen schematic |
 | `sfdr_240m_mismatch`: single-lane SFDR, 240 MHz, -1 dBFS, under mismatch: every sample (a coherent 31-sample record) | tt, every sample (all 8) | worst 80.09 dBc (sample 3); range 80.09-81 | >= 60 dBc | 20.09 | met | lanes extracted; buffer, CMFB, clkgen schematic |
-| `startup_ratings`: nodes outside their device's rating with the bias absent and over supply ramps in both orders, at the corner's supplies and the crossings vdd33 +5 % / vdd12 -5 % and the reverse (design review R9; review of the first chain, C2) | tt | 0 count | <= 0 count | 0 | met | lanes extracted; buffer, CMFB, clkgen schematic |
+| `startup_ratings`: nodes outside their device's rating with the bias absent from power-up and over the rated power-up (each supply ramped over 1 us, in either order, with the clock stopped and ibias after both supplies), at the corner's supplies and the crossings vdd33 +5 % / vdd12 -5 % and the reverse (design review R9; review of the first chain, C2) | tt | 0 count | <= 0 count | 0 | met | lanes extracted; buffer, CMFB, clkgen schematic |
 |  | ss_cold | 0 count |  | 0 | met |  |
 |  | ss_hot | 0 count |  | 0 | met |  |
 |  | ff_hot | 0 count |  | 0 | met |  |
@@ -295,6 +300,13 @@ nine points are the `sfdr240` deck at other tones, `signoff sim signoff/ullage.t
 8b15c5a, 2026-12-20 (`python3 docs/plots/sfdr_sweep.py run`; `--at` writes `.param fin` after the deck,
 which ngspice and the post script both take; 47.8 CPU-min for the four tt runs, 64.7 for the five at
 ff_hot). `docs/plots/sfdr_vs_fin.csv` holds every point with its run.
+
+The curve covers tt and ff_hot only. At the slow corners, below some 30 MHz, the level shifters'
+bypass (its pole at some 32 MHz) no longer carries the signal, and the buffer's static transfer (row
+`buffer_dev`) sets the SFDR. At ss_cold, -1 dBFS, the worse lane, with the lanes from their schematic,
+it is 68.0 dBc at 30 MHz and falls to about 60 dBc (59.5 dBc) at 10 MHz, with the third harmonic the
+largest spur at both. These two points come from runs outside the sign-off and are not on the curve.
+No row binds there.
 
 **Held tracking response** (`docs/plots/bw_held.png`): the `bw` bench's eleven small coherent tones
 (10 mV peak a pin, 29.9 MHz to 4.03 GHz) at every corner, each lane's held amplitude against its
@@ -406,7 +418,11 @@ body at ground, the level shifter's source) must fit under `vdd33`. The tightest
 architecture budgets 0.4 V: missed, a stretch row, every rating holds); M5's drain reaches 1.480 V
 (the lv junction rating is 1.6 V); the outputs go down to 0.373 V (0.330 V at ff_hot, against a 0.35 V
 target for M3a's saturation). No node of the 415 rated devices leaves its rating at any corner (row
-`ratings`), nor with the bias absent or over supply ramps in either order (row `startup_ratings`). The
+`ratings`), nor with the bias absent from power-up or over the rated power-up (row `startup_ratings`).
+The ratings are the kit's model-card SOA limits, 1.6 V on every terminal pair of the sg13_lv devices
+and 3.0 V on VGS, VGD, VGB and VDS of the sg13_hv devices, with VGB counted only while the channel is
+off, the hv junctions (VDB, VSB) rated 3.63 V where the card gives 1.6 V (which would forbid the hv
+devices' own 3.3 V supply), and 15 V across each cap_cmim. The
 price in power: 37.25 mW of the 41.64 mW at tt comes from `vdd33` (the `power` bench, same run). The
 `buffer` bench (fe_buffer and cmfb schematics, DC over +/-FS + 0.5 dB, same run) at ss_cold: outputs
 0.409-0.787 V, and the DC transfer within 1.68 mV of a straight line (0.15 mV at tt; a stretch row with

@@ -105,6 +105,12 @@ Nothing that was read failed at a crossing.
   `sfdr_240m_mismatch` 80.1-81.0 dBc (8 samples), `lane_skew` 0.05-1.73 ps in all 30 samples (2.36),
   sigma 0.61 ps (0.8), `lane_offset` sigma 0.45 mV (1.5, 30 samples).
 
+## Review of the datasheet (G1)
+
+| id | finding | shown by | result |
+|---|---|---|---|
+| G1 | the datasheet claimed more than the benches ran | the `ramp` bench, measure.ratings' table, `hold_steady`, the SFDR sweep's corners | narrowed to the rated power-up, the ratings' source, the held value's window and SFDR below 30 MHz at the slow corners |
+
 ## Open from this table
 - The level shifters' source VSD at ss_cold, 0.331 V against its 0.4 V budget (C5, stretch row
   `ls_vsd_margin`); the buffer's DC deviation 1.68 mV at ss_cold (1 mV target) and the outputs' lowest
