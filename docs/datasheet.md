@@ -86,7 +86,7 @@ The ports of `ullage_top`, with the levels that the benches drive and the archit
 | corners of the sign-off | tt (27 C, 1.2 / 3.3 V); ss_cold (-40 C, -5 %); ss_hot (85 C, -5 %); ff_hot (85 C, +5 %); slow corners with the kit's worst-case resistors, capacitors and HBT, the fast one best-case |
 | clocks | `clkp` / `clkn`: 250 MHz, complementary, 0 / 1.2 V, 20 ps edges |
 | bias | `ibias` 100 uA |
-| power-up | `vdd33` and `vdd12` each ramp over 1 us or more, in either order, with the clock stopped. `ibias` arrives after both supplies, and the clock starts after `ibias` (row `startup_ratings`, whose bench ramps each supply over 1 us). Not rated: `ibias` before `vdd33`, supply ramps as fast as 20 ns, and `ibias` removed while the supplies are up. Each of these takes M5's drain or M6's VDS past its rating. |
+| power-up | `vdd33` and `vdd12` each ramp over 1 us or more, in either order, with the clock stopped. `ibias` arrives after both supplies, and the clock starts 3 us or more after `ibias` (row `startup_ratings`, whose bench ramps each supply over 1 us and starts the clock 3 us after `ibias`). Not rated: `ibias` before `vdd33`, supply ramps as fast as 20 ns, and `ibias` removed while the supplies are up. Each of these takes M5's drain or M6's VDS past its rating. |
 | input | DC-coupled from 50 ohm sources, common mode 0.6 V, 0.8 Vppd full scale; SFDR rows at -1 dBFS |
 
 **The input must be DC-coupled, with its common mode at 0.6 V.** `vcm` is the termination's centre tap,
