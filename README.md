@@ -83,7 +83,9 @@ missed at ss_cold); the level shifters' source VSD 0.33 V at ss_cold (0.4 V budg
 <= 1.48 V (1.6); the outputs' lowest level 0.326 V at ff_hot (0.35 V target missed; every rating holds);
 top plates >= 0.28 V.
 
-Not built yet (listed in `signoff/pending`): the third lane. Open: the
+Not built yet (listed in `signoff/pending`): the third lane, the correction logic's reset test, a
+planted fault in the logic and one that moves a figure of the model. Unmet: the sign-off run's time
+(90.5 min on 8 cores against 50, `.ci/run` on a clean clone of 40604be). Open: the
 stretch rows printed unmet (buffer_dev, ls_vsd_margin, out_low); two fraction bits on ti_correct's
 outputs (design note ti-correct-timing).
 

@@ -58,8 +58,9 @@ The held sample of a lane is its top-plate difference, -(V(inp) - V(inn)) x gain
 instant (inverting). It is valid from 0.3 ns after the lane's hold switches close (row `hold_steady`)
 to 100 ps before its phi2 falls. The hold switches close only after the bottom-plate switches have
 opened, and until they settle the top-plate difference still moves. With rows `bottom_after_sample`
-and `switch_nonoverlap`, that puts the start of the valid window at roughly 0.6-0.8 ns after the
-sampling instant, so a SAR timed from the sampling edge would decide its first bits on a wrong value.
+and `switch_nonoverlap` (the table below, sign-off run of 02da9da), that puts the start of the valid
+window at roughly 0.6-0.8 ns after the sampling instant, so a SAR timed from the sampling edge would
+decide its first bits on a wrong value.
 
 ## Pins
 
@@ -302,11 +303,12 @@ which ngspice and the post script both take; 47.8 CPU-min for the four tt runs, 
 ff_hot). `docs/plots/sfdr_vs_fin.csv` holds every point with its run.
 
 The curve covers tt and ff_hot only. At the slow corners, below some 30 MHz, the level shifters'
-bypass (its pole at some 32 MHz) no longer carries the signal, and the buffer's static transfer (row
-`buffer_dev`) sets the SFDR. At ss_cold, -1 dBFS, the worse lane, with the lanes from their schematic,
-it is 68.0 dBc at 30 MHz and falls to about 60 dBc (59.5 dBc) at 10 MHz, with the third harmonic the
-largest spur at both. These two points come from runs outside the sign-off and are not on the curve.
-No row binds there.
+bypass (its pole at some 32 MHz by the cell's R and C) no longer carries the signal, and the buffer's
+static transfer (row `buffer_dev`) sets the SFDR. At ss_cold, -1 dBFS, the worse lane, it is 67.5 dBc at 29.9 MHz and falls
+to 60.0 dBc at 11.2 MHz, with the third harmonic the largest spur at both: the `sfdr240` deck at k = 8
+and 3, lanes extracted, `python3 docs/plots/sfdr_sweep.py run --corner ss_cold --k 3,8` on 40604be,
+2026-12-21 (26.6 CPU-min for the two). The held error is a compressive cubic of the level, three times
+larger at 11.2 MHz than at 29.9 MHz. These two points are not on the curve, and no row binds there.
 
 **Held tracking response** (`docs/plots/bw_held.png`): the `bw` bench's eleven small coherent tones
 (10 mV peak a pin, 29.9 MHz to 4.03 GHz) at every corner, each lane's held amplitude against its
